@@ -1,0 +1,3 @@
+from plavro.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

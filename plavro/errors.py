@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A measurement input is missing, empty, garbled or out of range."""
