@@ -43,3 +43,23 @@ def partition_noise_density(gm, share, gamma=2.0 / 3.0, temperature=CIRCUIT_TEMP
         raise MeasurementError(f"share must lie between 0 and 1, got {share!r}")
 
     return scalar_or_array(4.0 * BOLTZMANN * temperature * gamma * gm * share * (1.0 - share))
+
+
+def source_temperature(referred_density, source_resistance, expected=290.0, tolerance=1.0):
+    """Temperature in K of a source resistor from its own noise, referred to the emf.
+
+    referred_density is the resistor's output noise divided by the gain from
+    the source to the output, in V/sqrt(Hz). Every point must agree with the
+    expected temperature within the tolerance, because ngspice reads a
+    resistor's temp= in its own way and a noise figure taken against the
+    wrong source temperature is wrong by a fixed amount.
+    """
+    density = real_array(referred_density, "source noise density", positive=True)
+    resistance = real_array(source_resistance, "source resistance", positive=True)
+    temperature = density**2 / (4.0 * BOLTZMANN * resistance)
+    if np.any(np.abs(temperature - expected) > tolerance):
+        raise MeasurementError(
+            f"source resistor runs at {np.min(temperature):.2f} to {np.max(temperature):.2f} K, "
+            f"not {expected:g} K"
+        )
+    return float(np.mean(temperature))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from plavro import MeasurementError
-from plavro.noise import BOLTZMANN, noise_figure_db, partition_noise_density
+from plavro.noise import BOLTZMANN, noise_figure_db, partition_noise_density, source_temperature
 
 SOURCE = 50.0
 THERMAL = math.sqrt(4 * BOLTZMANN * 290.0 * SOURCE)
@@ -73,3 +73,20 @@ def test_partition_noise_is_symmetric():
 def test_bad_partition_inputs_fail(gm, share):
     with pytest.raises(MeasurementError):
         partition_noise_density(gm, share)
+
+
+def test_source_temperature_reads_back_290_k():
+    density = np.sqrt(4 * BOLTZMANN * 290.0 * 50.0) * np.ones(3)
+    assert source_temperature(density, 50.0) == pytest.approx(290.0, abs=1e-6)
+
+
+def test_source_temperature_at_300_k_fails():
+    density = np.sqrt(4 * BOLTZMANN * 300.15 * 50.0) * np.ones(3)
+    with pytest.raises(MeasurementError, match="300.15"):
+        source_temperature(density, 50.0)
+
+
+def test_source_temperature_half_resistance_fails():
+    density = np.sqrt(4 * BOLTZMANN * 290.0 * 50.0)
+    with pytest.raises(MeasurementError):
+        source_temperature(density, 25.0)

@@ -1,0 +1,33 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from plavro.errors import MeasurementError
+from plavro.ngspice import read_wrdata
+
+LO_HZ = 3.9e9
+PERIODS = 39
+STOP = 12e-9
+
+
+def mean_power(time, current, voltage, start, stop):
+    """Mean of current times voltage over [start, stop], by the trapezoid rule."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:.3g} to {stop:.3g} s is outside the record")
+    grid = np.linspace(start, stop, 20001)
+    power = np.interp(grid, time, current * voltage)
+    return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    data = read_wrdata(run / "power", ["vsup#branch", "v(vdd)"])
+    start = STOP - PERIODS / LO_HZ
+    power = mean_power(data["time"], -data["vsup#branch"], data["v(vdd)"], start, STOP)
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

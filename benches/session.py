@@ -1,0 +1,47 @@
+import os
+import subprocess
+from pathlib import Path
+
+from plavro.errors import MeasurementError
+
+ROOT = Path.cwd()
+SPICEINIT = f"""set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+setcs sourcepath = ( $sourcepath '{ROOT}' )
+"""
+
+
+def deck_body(path, replace):
+    """Lines of a testbench deck after its title, with whole lines swapped.
+
+    replace maps the start of a line to its new text. Every key must match
+    exactly one line, so a deck edited elsewhere cannot silently keep its
+    old values.
+    """
+    lines = Path(path).read_text().splitlines()[1:]
+    for start, new in replace.items():
+        hits = [index for index, line in enumerate(lines) if line.startswith(start)]
+        if len(hits) != 1:
+            raise MeasurementError(f"{path}: {len(hits)} lines start with {start!r}")
+        lines[hits[0]] = new
+    return lines
+
+
+def corner_header():
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+def run_deck(folder, title, lines):
+    """Run one ngspice batch session in its own folder and return that folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text("\n".join([title] + lines) + "\n")
+    with open(folder / "deck.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / "deck.log").read_text()
+    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
+        raise MeasurementError(f"ngspice failed in {folder}, see deck.log")
+    return folder

@@ -1,0 +1,59 @@
+plavro stability: two-port mu of the lna, rf_in to lna_out, codes 0, 7, 8 and 15
+.include spice/coil.spice
+.include spice/input_match.spice
+.include spice/plavro_lna.spice
+
+* the lna as in plavro_rx, with the mixer and its lo buffer at rest as the load
+vsup vdd 0 {vdd}
+xlna rf_in lna_out t0 t1 t2 t3 ib_lna vdd 0 plavro_lna
+xmix vdd 0 lna_out lo_drive_p lo_drive_n if_p if_n ib_mix gilbert_core
+xlo vdd 0 lo_p lo_n lo_drive_p lo_drive_n ib_lo lo_buffer
+xbias vdd 0 ib_lna ib_mix ib_lo bias
+rlop lo_p 0 50
+rlon lo_n 0 50
+cifp if_p 0 2p
+cifn if_n 0 2p
+rif if_p if_n 10k
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+
+* ports, the output through a bench dc block
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
+cblock lna_out p2 100p
+
+.csparam trim_high={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let supply = trim_high
+set high = "$&supply"
+foreach code 0000 0111 1000 1111
+  alter vt0 dc = 0
+  alter vt1 dc = 0
+  alter vt2 dc = 0
+  alter vt3 dc = 0
+  if $code = 0111
+    alter vt0 dc = $high
+    alter vt1 dc = $high
+    alter vt2 dc = $high
+  end
+  if $code = 1000
+    alter vt3 dc = $high
+  end
+  if $code = 1111
+    alter vt0 dc = $high
+    alter vt1 dc = $high
+    alter vt2 dc = $high
+    alter vt3 dc = $high
+  end
+  sp dec 40 0.1e9 20e9 0
+  wrdata mu_$code s_1_1 s_1_2 s_2_1 s_2_2
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,68 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.codes import CODES
+from benches.session import corner_header, deck_body, run_deck
+from plavro import process
+from plavro.gain import gain_db
+from plavro.ngspice import read_wrdata
+
+WINDOW_DB = 1.0
+S11_LIMIT_DB = -7.0
+PLAIN_TT = [
+    f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+    ".temp 27",
+    ".param vdd=1.8",
+]
+
+
+def lna_gain(folder, code):
+    data = read_wrdata(folder / f"gain_{code:04b}", ["lna_gain"], complex_values=True)
+    return float(gain_db(np.abs(data["lna_gain"][0]), 1.0))
+
+
+def worst_s11(folder, code):
+    data = read_wrdata(folder / f"s11_{code:04b}", ["s_1_1"], complex_values=True)
+    return float(np.max(20 * np.log10(np.abs(data["s_1_1"]))))
+
+
+def trimmable(reference, gains, s11):
+    """Codes whose gain lies within the window of the reference with S11 met."""
+    return [code for code in gains
+            if abs(gains[code] - reference) <= WINDOW_DB and s11[code] <= S11_LIMIT_DB]
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
+
+    # plain tt reference, no mismatch and no process draw
+    reference_folder = run_deck(run / "reference", "plavro trim_yield reference",
+                                PLAIN_TT + [netlist] + deck_body("benches/lna_gain.sp", {}))
+    reference = lna_gain(reference_folder, 8)
+
+    # sample: the kit's mismatch draw plus this sample's own process draw
+    seed = int(os.environ["SIGNOFF_SEED"])
+    sample = process.draw(seed)
+    sample_folder = run_deck(run / "sample", f"plavro trim_yield sample, seed {seed}",
+                             corner_header() + process.param_lines(sample)
+                             + deck_body("benches/lna_codes.sp", {}))
+    gains = {code: lna_gain(sample_folder, code) for code in CODES}
+    s11 = {code: worst_s11(sample_folder, code) for code in CODES}
+    codes = trimmable(reference, gains, s11)
+
+    for line in process.describe(sample):
+        print(line)
+    print(f"reference_gain_db = {reference:.4f}")
+    print(f"code8_gain_db = {gains[8]:.4f}")
+    print(f"code0_gain_db = {gains[0]:.4f}")
+    print(f"code15_gain_db = {gains[15]:.4f}")
+    print(f"trimmable_codes = {len(codes)}")
+    print(f"trimmable = {int(bool(codes))}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
