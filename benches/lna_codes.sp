@@ -54,7 +54,7 @@ foreach b0 0 1
   else
     alter vt3 dc = 0
   end
-  ac lin 1 4e9 4e9
+  ac lin 3 3e9 5e9
   let lna_gain = v(xdut.lna_out)/v(rf_in)
   wrdata gain_$b3$b2$b1$b0 lna_gain
   destroy all

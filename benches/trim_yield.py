@@ -7,6 +7,7 @@ import numpy as np
 from benches.codes import CODES
 from benches.session import corner_header, deck_body, run_deck
 from plavro import process
+from plavro.errors import MeasurementError
 from plavro.gain import gain_db
 from plavro.ngspice import read_wrdata
 
@@ -20,8 +21,12 @@ PLAIN_TT = [
 
 
 def lna_gain(folder, code):
+    """LNA gain at 4 GHz from a file of one or more frequencies."""
     data = read_wrdata(folder / f"gain_{code:04b}", ["lna_gain"], complex_values=True)
-    return float(gain_db(np.abs(data["lna_gain"][0]), 1.0))
+    at = np.nonzero(np.isclose(data["frequency"], 4e9))[0]
+    if at.size != 1:
+        raise MeasurementError(f"{folder}: no single 4 GHz point for code {code}")
+    return float(gain_db(np.abs(data["lna_gain"][at[0]]), 1.0))
 
 
 def worst_s11(folder, code):
