@@ -2,12 +2,19 @@ CELLS := lna_core trim_dac gilbert_core lo_buffer bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CORNER ?= tt_027C_1v80
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test chain clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-yield-spread clean
 
 all: netlists
+
+# python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
 
@@ -17,11 +24,40 @@ build/xschem/%.spice: xschem/%.sch
 	cd $(@D) && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o . $(CURDIR)/$< >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-chain: netlists
+chain: setup netlists
 	signoff sim signoff/plavro.toml chain --corner $(CORNER)
+
+timing: setup netlists
+	bash benches/timing.sh
+
+check: test timing
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		/usr/bin/time -f "signoff run $$config: %e s wall, %U s user" signoff run $$config || exit 1; \
+	done
+	@echo "== ngspice time of each bench in the last run of signoff/plavro.toml"
+	@$(PYTHON) -m benches.bench_times build/signoff/plavro/spec
+
+# recorded runs, kept under runs/
+nf-breakdown: setup netlists
+	@mkdir -p runs
+	{ for corner in tt_027C_1v80 ss_085C_1v62; do \
+		signoff sim signoff/plavro.toml nf_breakdown --corner $$corner --schematic; done; } 2>&1 | tee runs/nf_breakdown.txt
+
+gain-law: setup netlists
+	@mkdir -p runs
+	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
+		signoff sim signoff/plavro.toml gain_law --corner $$corner; done; } 2>&1 | tee runs/gain_law.txt
+
+trim-yield-spread: setup netlists
+	@mkdir -p runs
+	{ signoff sim signoff/plavro.toml trim_yield --samples 50 && \
+	  $(PYTHON) -m benches.yield_report build/signoff/plavro.sim.trim_yield/spec; } 2>&1 | tee runs/trim_yield.txt
 
 clean:
 	rm -rf build

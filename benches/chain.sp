@@ -35,5 +35,6 @@ set wr_vecnames
 save v(rf_in) v(if_p) v(if_n)
 tran 4p 30n 0 4p
 wrdata chain v(rf_in) v(if_p) v(if_n)
+rusage time
 .endc
 .end

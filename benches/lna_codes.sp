@@ -65,5 +65,6 @@ end
 end
 end
 end
+rusage time
 .endc
 .end

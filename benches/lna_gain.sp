@@ -21,5 +21,6 @@ set wr_vecnames
 ac lin 1 4e9 4e9
 let lna_gain = v(xdut.lna_out)/v(rf_in)
 wrdata gain_1000 lna_gain
+rusage time
 .endc
 .end

@@ -62,5 +62,6 @@ end
 end
 end
 end
+rusage time
 .endc
 .end

@@ -64,5 +64,6 @@ foreach code 0000 1000 1111
   wrdata breakdown_$code all
   destroy all
 end
+rusage time
 .endc
 .end

@@ -23,5 +23,6 @@ set wr_vecnames
 save vsup#branch v(vdd)
 tran 5p 12n 0 5p
 wrdata power vsup#branch v(vdd)
+rusage time
 .endc
 .end

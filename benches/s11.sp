@@ -61,5 +61,6 @@ end
 end
 end
 end
+rusage time
 .endc
 .end

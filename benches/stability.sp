@@ -55,5 +55,6 @@ foreach code 0000 0111 1000 1111
   wrdata mu_$code s_1_1 s_1_2 s_2_1 s_2_2
   destroy all
 end
+rusage time
 .endc
 .end

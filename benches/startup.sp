@@ -23,5 +23,6 @@ set wr_vecnames
 save vsup#branch
 tran 5n 13u 0 5n uic
 wrdata startup vsup#branch
+rusage time
 .endc
 .end

@@ -62,9 +62,9 @@ def main():
     for line in process.describe(sample):
         print(line)
     print(f"reference_gain_db = {reference:.4f}")
-    print(f"code8_gain_db = {gains[8]:.4f}")
-    print(f"code0_gain_db = {gains[0]:.4f}")
-    print(f"code15_gain_db = {gains[15]:.4f}")
+    for code in CODES:
+        print(f"gain_code{code}_db = {gains[code]:.4f}")
+        print(f"s11_code{code}_db = {s11[code]:.3f}")
     print(f"trimmable_codes = {len(codes)}")
     print(f"trimmable = {int(bool(codes))}")
 

@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from benches.bench_times import session_seconds
+from benches.gain_law import law_db, law_figures
+from benches.power import mean_power
+from benches.startup import settling_time, startup_time
+from benches.trim_yield import trimmable
+from benches.yield_report import samples
+from plavro.errors import MeasurementError
+
+
+def test_trimmable_needs_gain_window_and_match():
+    gains = {0: 5.0, 1: 6.2, 2: 7.6}
+    s11 = {0: -12.0, 1: -6.5, 2: -9.0}
+    # code 1 is in the window but its match fails, code 2 is 1.6 dB away
+    assert trimmable(6.1, gains, s11) == []
+    assert trimmable(7.0, gains, s11) == [2]
+    assert trimmable(5.5, gains, s11) == [0]
+
+
+def test_trimmable_window_edges_in_both_directions():
+    s11 = {0: -10.0, 1: -10.0}
+    assert trimmable(6.0, {0: 5.0, 1: 7.0}, s11) == [0, 1]
+    assert trimmable(6.0, {0: 7.0, 1: 4.9}, s11) == [0]
+
+
+def test_settling_time_of_a_late_step():
+    time = np.linspace(0.0, 13e-6, 1301)
+    current = np.where(time < 11.5e-6, 1e-6, 8e-3)
+    assert settling_time(time, current, 10e-6) == pytest.approx(1.5e-6, abs=2e-8)
+
+
+def test_settling_before_the_ramp_end_is_zero():
+    time = np.linspace(0.0, 13e-6, 1301)
+    current = np.where(time < 9e-6, 1e-6, 8e-3)
+    assert settling_time(time, current, 10e-6) == 0.0
+
+
+def test_a_bias_that_never_starts_reports_the_whole_record():
+    time = np.linspace(0.0, 13e-6, 1301)
+    current = np.full_like(time, 20e-6)
+    delay, started = startup_time(time, current)
+    assert not started
+    assert delay == pytest.approx(3e-6)
+
+
+def test_settling_needs_a_record_past_the_ramp():
+    time = np.linspace(0.0, 9e-6, 100)
+    with pytest.raises(MeasurementError):
+        settling_time(time, np.ones_like(time), 10e-6)
+
+
+def test_mean_power_of_a_known_waveform():
+    time = np.linspace(0.0, 10e-9, 10001)
+    current = 5e-3 + 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    voltage = np.full_like(time, 1.8)
+    assert mean_power(time, current, voltage, 2e-9, 10e-9) == pytest.approx(9e-3, rel=1e-4)
+
+
+def test_mean_power_window_outside_the_record_fails():
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        mean_power(time, time, time, 5e-9, 12e-9)
+
+
+def test_gain_law_figures_of_the_ideal_law():
+    gains = 6.0 + law_db(np.arange(16))
+    low, high, deviation, bottom, top = law_figures(gains)
+    assert deviation == pytest.approx(0.0, abs=1e-12)
+    assert bottom == pytest.approx(20 * np.log10(30 / 38))
+    assert top == pytest.approx(20 * np.log10(45 / 38))
+    assert low == pytest.approx(20 * np.log10(45 / 44))
+    assert high == pytest.approx(20 * np.log10(31 / 30))
+
+
+def test_gain_law_sees_a_negative_step():
+    gains = 6.0 + law_db(np.arange(16))
+    gains[8] -= 0.5
+    low, high, deviation, _, _ = law_figures(gains)
+    assert low < 0
+    assert deviation == pytest.approx(0.5, abs=1e-9)
+
+
+def test_session_seconds_reads_the_last_rusage(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total elapsed time (seconds) = 1.5 \nmore\nTotal elapsed time (seconds) = 7.25 \n")
+    assert session_seconds(log) == 7.25
+
+
+def test_session_without_rusage_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 3\n")
+    with pytest.raises(SystemExit):
+        session_seconds(log)
+
+
+def test_yield_report_without_samples_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        samples(tmp_path)
