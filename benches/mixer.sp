@@ -61,7 +61,7 @@ foreach lo 3.9e9 4.9e9
   save rf if_p if_n lo_p lo_n xdut.tail xdut.x_p xdut.x_n vddlo#branch vddmix#branch
   save @m.xdut.xm7.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm8.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xdut.xm7.msky130_fd_pr__nfet_01v8[gm]
-  tran 2p 30n 0 2p uic
+  tran 2p 30n 0 2p
   linearize
 
   * single-bin dft over 10 to 30 ns, whole periods of every tone

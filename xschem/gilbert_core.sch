@@ -79,13 +79,13 @@ C {lab_pin.sym} 920 -650 0 1 {name=p50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -680 0 1 {name=p51 sig_type=std_logic lab=vss}
 T {array end dummy, one quad finger} 840 -630 0 0 0.2 0.2 {}
 T {rf pair} -560 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -450 -380 0 0 {name=M7 W=48 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -450 -380 0 0 {name=M7 W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -430 -410 0 1 {name=p52 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} -470 -380 0 0 {name=p53 sig_type=std_logic lab=g_p}
 C {lab_pin.sym} -430 -350 0 1 {name=p54 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -430 -380 0 1 {name=p55 sig_type=std_logic lab=vss}
-T {9.6 mS at 0.8 mA, 4 um fingers, small gate on the lna tank} -510 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -380 0 0 {name=M8 W=48 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {9.6 mS at 0.8 mA, 3 um fingers, small gate on the lna tank} -510 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -380 0 0 {name=M8 W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -410 0 1 {name=p56 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 430 -380 0 0 {name=p57 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 470 -350 0 1 {name=p58 sig_type=std_logic lab=tail}
@@ -115,7 +115,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=p70 sig_type=std_logic lab=tail_g}
 C {lab_pin.sym} 20 -70 0 1 {name=p71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=p72 sig_type=std_logic lab=vss}
 T {sixteen units of M11, 1.6 mA} -60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 -380 0 0 {name=M10 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -380 0 0 {name=M10 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1170 -410 0 1 {name=p73 sig_type=std_logic lab=tail_g}
 C {lab_pin.sym} 1130 -380 0 0 {name=p74 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1170 -350 0 1 {name=p75 sig_type=std_logic lab=rep_s}
@@ -127,11 +127,11 @@ C {lab_pin.sym} 1130 -100 0 0 {name=p78 sig_type=std_logic lab=tail_g}
 C {lab_pin.sym} 1170 -70 0 1 {name=p79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 -100 0 1 {name=p80 sig_type=std_logic lab=vss}
 T {tail unit, 4 um fingers} 1090 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -240 0 0 {name=R6 W=0.35 L=0.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -240 0 0 {name=R6 W=0.35 L=1.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -270 0 1 {name=p81 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 900 -210 0 1 {name=p82 sig_type=std_logic lab=tail_g}
 C {lab_pin.sym} 880 -240 0 0 {name=p83 sig_type=std_logic lab=vss}
-T {1.9 kohm sets the tail node near 0.22 V} 840 -160 0 0 0.2 0.2 {}
+T {2.4 kohm sets the tail node near 0.22 V} 840 -160 0 0 0.2 0.2 {}
 T {wire loads, estimated from the route} -1060 100 0 0 0.3 0.3 {}
 C {capa.sym} -1000 220 0 0 {name=C3 m=1 value=20f}
 C {lab_pin.sym} -1000 190 0 1 {name=p84 sig_type=std_logic lab=rf}
