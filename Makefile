@@ -40,7 +40,7 @@ check: test timing
 		echo "== signoff run $$config"; \
 		/usr/bin/time -f "signoff run $$config: %e s wall, %U s user" signoff run $$config || exit 1; \
 	done
-	@echo "== ngspice time of each bench in the last run of signoff/plavro.toml"
+	@echo "== ngspice analysis time of each bench in the last run of signoff/plavro.toml"
 	@$(PYTHON) -m benches.bench_times build/signoff/plavro/spec
 
 # recorded runs, kept under runs/

@@ -3,14 +3,18 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 
 def session_seconds(log):
-    """ngspice's own elapsed time of one batch session, from 'rusage time'."""
-    found = ELAPSED.findall(Path(log).read_text(errors="replace"))
+    """ngspice's own analysis time of one batch session, from 'rusage time'.
+
+    The time leaves out the netlist and library load, which the timing
+    target measures on its own.
+    """
+    found = ANALYSIS.findall(Path(log).read_text(errors="replace"))
     if not found:
-        raise SystemExit(f"{log}: no 'Total elapsed time' line, the session did not finish")
+        raise SystemExit(f"{log}: no 'Total analysis time' line, the session did not finish")
     return float(found[-1])
 
 
@@ -25,10 +29,10 @@ def main(spec):
         sessions[bench] += 1
     if not totals:
         raise SystemExit(f"{spec}: no ngspice logs")
-    print("bench            sessions   total s   longest s")
+    print("bench            sessions   analysis s   longest s")
     for bench in sorted(totals):
-        print(f"{bench:16s} {sessions[bench]:8d} {totals[bench]:9.1f} {longest[bench]:11.1f}")
-    print(f"all benches      {sum(sessions.values()):8d} {sum(totals.values()):9.1f}")
+        print(f"{bench:16s} {sessions[bench]:8d} {totals[bench]:12.1f} {longest[bench]:11.1f}")
+    print(f"all benches      {sum(sessions.values()):8d} {sum(totals.values()):12.1f}")
 
 
 if __name__ == "__main__":

@@ -84,7 +84,7 @@ def test_gain_law_sees_a_negative_step():
 
 def test_session_seconds_reads_the_last_rusage(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Total elapsed time (seconds) = 1.5 \nmore\nTotal elapsed time (seconds) = 7.25 \n")
+    log.write_text("Total analysis time (seconds) = 1.5\nmore\nTotal analysis time (seconds) = 7.25\n")
     assert session_seconds(log) == 7.25
 
 
