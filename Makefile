@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-yield-spread clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-yield-spread signoff-record clean
 
 all: netlists
 
@@ -47,17 +47,31 @@ check: test timing
 nf-breakdown: setup netlists
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62; do \
-		signoff sim signoff/plavro.toml nf_breakdown --corner $$corner --schematic; done; } 2>&1 | tee runs/nf_breakdown.txt
+		signoff sim signoff/plavro.toml nf_breakdown --corner $$corner --schematic; \
+		cat build/signoff/plavro.sim.nf_breakdown/spec/nf_breakdown/$$corner/post.log; done; } 2>&1 | tee runs/nf_breakdown.txt
 
 gain-law: setup netlists
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
-		signoff sim signoff/plavro.toml gain_law --corner $$corner; done; } 2>&1 | tee runs/gain_law.txt
+		signoff sim signoff/plavro.toml gain_law --corner $$corner; \
+		cat build/signoff/plavro.sim.gain_law/spec/gain_law/$$corner/post.log; done; } 2>&1 | tee runs/gain_law.txt
+
+trim-steps: setup netlists
+	@mkdir -p runs
+	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
+		signoff sim signoff/plavro.toml trim --corner $$corner; \
+		cat build/signoff/plavro.sim.trim/spec/trim/$$corner/command.log; done; } 2>&1 | tee runs/trim_steps.txt
 
 trim-yield-spread: setup netlists
 	@mkdir -p runs
 	{ signoff sim signoff/plavro.toml trim_yield --samples 50 && \
 	  $(PYTHON) -m benches.yield_report build/signoff/plavro.sim.trim_yield/spec; } 2>&1 | tee runs/trim_yield.txt
+
+signoff-record: setup netlists
+	@mkdir -p runs
+	signoff run signoff/plavro.toml 2>&1 | tee runs/signoff_run.txt
+	cp build/signoff/plavro/spec/table.md runs/signoff_table.md
+	cp build/signoff/plavro/spec/values.csv runs/signoff_values.csv
 
 clean:
 	rm -rf build

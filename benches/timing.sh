@@ -16,7 +16,8 @@ op
 .end
 DECK
 ( cd "$work" && /usr/bin/time -f "timing: library load %U s user, %e s wall" ngspice -b load.sp >/dev/null )
-/usr/bin/time -f "timing: chain transient at tt_027C_1v80 %U s user, %e s wall" \
+/usr/bin/time -o "$work/chain.time" -f "timing: chain transient at tt_027C_1v80 %U s user, %e s wall" \
 	signoff sim signoff/plavro.toml chain --corner tt_027C_1v80 >"$work/chain.log" 2>&1 \
 	|| { cat "$work/chain.log"; exit 1; }
+cat "$work/chain.time"
 grep -h "^chain tt_027C_1v80" "$work/chain.log"

@@ -26,9 +26,12 @@ column gives the result where the run exists.
      - ``make nf-breakdown`` (runs/nf_breakdown.txt) prints each device
        group's share at codes 0, 8 and 15 at 3, 4 and 5 GHz at tt_027C_1v80
        and ss_085C_1v62, and the ratio of the simulated cascode noise to the
-       partition formula. The nf bench holds the row at every corner. Result:
-       see runs/nf_breakdown.txt. The row is not met yet and stands in
-       signoff/pending.
+       partition formula. The nf bench holds the row at every corner.
+       Result (schematic): at code 0 and 5 GHz the noise figure is 7.26 dB at
+       tt_027C_1v80 and 9.0 dB at ss_085C_1v62. The fixed slice and the
+       steering pairs make 40% and 44% of the output noise there, and their
+       noise is 2.1 and 2.6 times the partition formula with gamma = 2/3, so
+       the factor of 2 is not held. The row stands in signoff/pending.
    * - 2
      - Trimmed gain at the band edges. A code picked on the model stacks 1 dB
        of model error, a full SAR step and the flatness, which reached 9.4 dB
@@ -38,9 +41,15 @@ column gives the result where the run exists.
        nearer of two bracketing codes. Flatness is budgeted at 1.2 dB either
        side of the 4 GHz gain.
      - The trim bench prints each SAR step, the code and the 3 and 5 GHz gains
-       at every corner (runs/trim_tt_027C_1v80.txt). tests/test_trim.py runs
-       the SAR on known tables with the target between codes in both orders
-       and on a non-monotonic table, which is reported.
+       at every corner (``make trim-steps``, runs/trim_steps.txt).
+       tests/test_trim.py runs the SAR on known tables with the target between
+       codes in both orders and on a non-monotonic table, which is reported.
+       Result (schematic): at tt_027C_1v80 the SAR lands on code 5 at
+       12.48 dB, with 10.12 dB at 3 GHz and 13.25 dB at 5 GHz. At both ss
+       corners it ends on code 15 at 11.79 and 11.24 dB, and at ff_n40C_1v98
+       on code 0 at 13.63 dB, because the untrimmed gain at code 8 spreads
+       from 9.7 to 15.9 dB over the corners, wider than the trim range.
+       Every trimmed row still holds 10 to 15 dB.
    * - 3
      - Steering gates driven straight from inverters. An 8-unit slice behind a
        2 kohm driver has its gate pole near 2.7 GHz, so the split follows
@@ -52,7 +61,12 @@ column gives the result where the run exists.
      - ``make gain-law`` (runs/gain_law.txt): ac of the LNA at all 16 codes at
        3, 4 and 5 GHz at every corner, printing the least and largest step and
        the largest departure from (W0 + code)/(W0 + 15). Code 7 is in the
-       stability bench.
+       stability bench. Result (schematic, four corners): every step is
+       positive, the least being 0.208 dB. At 3 GHz the largest step is
+       0.294 dB and the law holds within 0.11 dB. At 5 GHz the largest step
+       reaches 0.309 dB (0.307 dB at 4 GHz at one corner) and the departure
+       0.31 dB, over the 0.3 and 0.2 dB that the fix aims at. The range about code 8 is -2.12 to -2.30 dB and
+       +1.55 to +1.78 dB. The stability bench gives mu of at least 1.089.
    * - 4
      - trim_yield could not fail. A reference taken inside the sample equals
        the sample at code 8, and the kit's process switch moves only CD in
@@ -65,7 +79,11 @@ column gives the result where the run exists.
      - tests/test_process.py: a 3 sigma draw moves each value by the corner
        step, two seeds differ. ``make trim-yield-spread`` records the code-8
        gain over the 50 samples and a run with the reference raised by 1.5 dB
-       (runs/trim_yield.txt).
+       (runs/trim_yield.txt). Result (schematic, 1.62 V, 85 C): the plain tt
+       reference is 9.04 dB, the code-8 gain of the samples spreads from 7.04
+       to 8.97 dB (sigma 0.35 dB), every sample is trimmable, and with the
+       reference raised by 1.5 dB the yield falls to 0.90, under the 0.96 of
+       the row.
    * - 5
      - Gilbert headroom at the LO crossing at hot corners. The quad's
        common-source node dips at each LO crossing and a constant-gm current
@@ -101,4 +119,9 @@ column gives the result where the run exists.
        the trim pins with alter. The start-up bench keeps the LO and RF at
        rest.
      - The CI log prints the time of one chain transient, one library load and
-       each bench (runs/ci_times.txt).
+       each bench (``make timing`` and benches/bench_times.py, runs/ci_times.txt).
+       Result: a plain library load takes 6.4 s, a chain transient 12.7 s
+       through signoff, and the benches of one sign-off run 415 s of ngspice
+       analysis time in all, of which trim_yield takes 97 s over 100 sessions
+       and the trim bench 223 s over 25. One sign-off run takes 2 to 3
+       minutes of wall time on 8 cores.
