@@ -98,3 +98,81 @@ def test_session_without_rusage_fails(tmp_path):
 def test_yield_report_without_samples_fails(tmp_path):
     with pytest.raises(MeasurementError):
         samples(tmp_path)
+
+
+def write_chain_record(path, rf_amplitude, if_amplitude, if_sign=1.0):
+    time = np.linspace(0.0, 30e-9, 30001)
+    rf = rf_amplitude * np.sin(2 * np.pi * 4e9 * time)
+    half = if_sign * if_amplitude / 2 * np.sin(2 * np.pi * 100e6 * time)
+    rows = np.column_stack([time, rf, 1.4 + half, 1.4 - half])
+    header = "time v(rf_in) v(if_p) v(if_n)"
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_conversion_gain_of_a_known_record(tmp_path):
+    from benches.chain import conversion_gain
+
+    write_chain_record(tmp_path / "chain", 1e-3, 4e-3)
+    gain, port, output = conversion_gain(tmp_path / "chain", 4e9)
+    assert port == pytest.approx(1e-3, rel=1e-3)
+    assert output == pytest.approx(4e-3, rel=1e-3)
+    assert gain == pytest.approx(20 * np.log10(4), abs=0.01)
+
+
+def test_conversion_gain_reads_the_difference_not_one_side(tmp_path):
+    from benches.chain import conversion_gain
+
+    write_chain_record(tmp_path / "chain", 1e-3, 4e-3, if_sign=-1.0)
+    gain, _, _ = conversion_gain(tmp_path / "chain", 4e9)
+    assert gain == pytest.approx(20 * np.log10(4), abs=0.01)
+    write_chain_record(tmp_path / "chain", 4e-3, 1e-3)
+    gain, _, _ = conversion_gain(tmp_path / "chain", 4e9)
+    assert gain == pytest.approx(-20 * np.log10(4), abs=0.01)
+
+
+def test_conversion_gain_of_a_missing_record_fails(tmp_path):
+    from benches.chain import conversion_gain
+
+    with pytest.raises(MeasurementError):
+        conversion_gain(tmp_path / "chain", 4e9)
+
+
+SHOW_TABLE = """show_code 0000
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xlna.xcore.xmfix[0 m.xlna.xcore.xm1.msky130
+      model xlna.xcore.xmfix[0]:n xlna.xcore.xm1:nshort
+         gm           0.002           0.05
+     device m.xlna.xtrim.xmon3[7 m.xlna.xtrim.xmoff3[0
+         gm           0.003           1e-12
+show_code 1000
+     device m.xlna.xcore.xmfix[0
+         gm           0.004
+"""
+
+
+def test_cascode_gm_sums_only_cascode_devices_of_the_code():
+    from benches.nf_breakdown import cascode_gm
+
+    assert cascode_gm(SHOW_TABLE, 0) == pytest.approx(0.005, rel=1e-9)
+    assert cascode_gm(SHOW_TABLE, 8) == pytest.approx(0.004, rel=1e-9)
+
+
+def test_cascode_gm_without_a_table_fails():
+    from benches.nf_breakdown import cascode_gm
+
+    with pytest.raises(MeasurementError):
+        cascode_gm(SHOW_TABLE, 15)
+
+
+def test_group_shares_add_up_and_name_their_groups():
+    from benches.nf_breakdown import group_shares
+
+    names = ["onoise_spectrum", "onoise_rsource", "onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xlna.xtrim.xmon3[2].msky130_fd_pr__nfet_01v8"]
+    row = [2.0, 1.0, 1.0, 0.9, np.sqrt(2.0)]
+    shares = group_shares(names, row)
+    assert shares["source"] == pytest.approx(0.25)
+    assert shares["m1"] == pytest.approx(0.25)
+    assert shares["steering"] == pytest.approx(0.5)
+    assert shares["other"] == pytest.approx(0.0, abs=1e-12)
