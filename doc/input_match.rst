@@ -63,8 +63,9 @@ R_T           50 ohm      36 ohm at 3.5 GHz, 7.4 ohm of it coil loss   gm1 Ls / 
 The simulated values of C3 and R_T come from the ac run described above at
 tt_027C_1v80 with an ideal 100 uA bias current, on the schematic. R_T is held
 under 50 ohm on purpose. Raising Ls to the 0.95 nH that would give 50 ohm
-costs about 3 dB of LNA gain and 0.2 dB of noise figure, while S11 stays under
--13 dB over 3 to 5 GHz with the lower termination.
+costs about 3 dB of LNA gain and 0.2 dB of noise figure, while S11 with the
+mixer in place stays under -10 dB over 3 to 5 GHz at every corner and code
+(the s11 bench in runs/signoff_table.md, schematic).
 
 Gate bias
 ---------

@@ -59,8 +59,9 @@ away. The open items, with their reasons, are listed in signoff/pending.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this kind (Debian with
-the tools of the `chip` image and the SKY130 kit under `$PDK_ROOT`). The
+Two commands do all the set-up on a fresh machine that has ngspice 45,
+xschem, Python 3 and the `signoff` command on its PATH and the SKY130 kit
+under `$PDK_ROOT`. The
 first runs the main job, the chain at the typical corner, and prints its
 conversion gain. The second runs the tests and the sign-off, as CI does.
 
