@@ -36,7 +36,8 @@ phase shift through the cascode adds a real part R_gd that grows with
 frequency. R_Lg and R_Ls are the series losses of the Q = 10 coils. Cgs, Cgd
 and R_gd are not taken from hand formulas: Cp and Ls are set against the gate
 impedance simulated with lna_core and trim_dac in place (an ac current into the
-node between L2 and Lg, with L2 lifted), so both Cgd terms are included.
+node between L2 and Lg, with L2 replaced by an RF choke), so both Cgd
+terms are included.
 
 Element values
 --------------
