@@ -10,11 +10,14 @@ IF_HZ = 100e6
 WINDOW = (10e-9, 30e-9)
 
 
-def conversion_gain(path, rf_hz):
-    """Differential IF amplitude over the port amplitude, in dB, and both amplitudes."""
-    data = read_wrdata(path, ["v(rf_in)", "v(if_p)", "v(if_n)"])
+def conversion_gain(path, rf_hz, source="v(rf_in)"):
+    """Differential IF amplitude over the source amplitude, in dB, and both amplitudes.
+
+    The source is the RF port unless another vector of the record is named.
+    """
+    data = read_wrdata(path, [source, "v(if_p)", "v(if_n)"])
     time = data["time"]
-    port = tone_amplitude(time, data["v(rf_in)"], rf_hz, *WINDOW)
+    port = tone_amplitude(time, data[source], rf_hz, *WINDOW)
     output = tone_amplitude(time, data["v(if_p)"] - data["v(if_n)"], IF_HZ, *WINDOW)
     return gain_db(output, port), port, output
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plavro.dft import tone_amplitude
+from benches.chain import conversion_gain
 from plavro.errors import MeasurementError
 from plavro.linearity import dsb_noise_figure_db
 from plavro.ngspice import read_wrdata
@@ -16,19 +16,9 @@ SOURCE_OHM = 50.0
 RF_HZ = 4.0e9
 IMAGE_HZ = 3.8e9
 IF_HZ = 100e6
-WINDOW = (10e-9, 30e-9)
 # the mixer's noise is everything at the if but these instances
 NOT_MIXER = ("xlna", "xbias", "rsource")
 SUM_TOLERANCE = 0.01
-
-
-def conversion_gain(path):
-    """Voltage gain from lna_out at 4 GHz to the differential if at 100 MHz."""
-    data = read_wrdata(path, ["v(lna_out)", "v(if_p)", "v(if_n)"])
-    time = data["time"]
-    rf = tone_amplitude(time, data["v(lna_out)"], RF_HZ, *WINDOW)
-    output = tone_amplitude(time, data["v(if_p)"] - data["v(if_n)"], IF_HZ, *WINDOW)
-    return output / rf
 
 
 def row_at(frequencies, frequency, path):
@@ -90,7 +80,8 @@ def lna_noise(path):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    gain = conversion_gain(run / "chain_noise_tran")
+    _, lna_out, output = conversion_gain(run / "chain_noise_tran", RF_HZ, source="v(lna_out)")
+    gain = output / lna_out
     powers, total = instance_noise(run / "chain_noise_if")
     mixer = sum(power for instance, power in powers.items() if instance not in NOT_MIXER)
     (signal, image), (signal_gain, image_gain), temperature = lna_noise(run / "chain_noise_lna")

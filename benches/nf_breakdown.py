@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import sys
@@ -9,11 +8,12 @@ import numpy as np
 from benches.codes import code_file, run_folder
 from plavro.errors import MeasurementError
 from plavro.ngspice import read_wrdata
-from plavro.noise import BOLTZMANN, partition_noise_density
+from plavro.noise import noise_figure_db, partition_noise_density
 
 CODES = (0, 8, 15)
 FIXED_UNITS = 30
 STEERED_UNITS = 15
+SOURCE_OHM = 50.0
 GROUPS = (
     ("m1", re.compile(r"^onoise\.m\.xlna\.xcore\.xm1\.m[^.]*$")),
     ("fixed_slice", re.compile(r"^onoise\.m\.xlna\.xcore\.xmfix\[\d+\]\.m[^.]*$")),
@@ -70,7 +70,7 @@ def main():
         print(f"breakdown_code{code}_cascode_gm_ms = {gm * 1e3:.4f}")
         for index, frequency in enumerate(data["frequency"]):
             label = f"code{code}_{frequency / 1e9:.0f}ghz"
-            nf = 10 * math.log10(data["inoise_spectrum"][index] ** 2 / (4 * BOLTZMANN * 290 * 50))
+            nf = noise_figure_db(data["inoise_spectrum"][index], SOURCE_OHM)
             print(f"breakdown_{label}_nf_db = {nf:.3f}")
             shares = group_shares(names, rows[index])
             for group in ("source", "m1", "fixed_slice", "steering", "coils", "other"):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.codes import CODES
+from benches.s11 import worst_s11_db
 from benches.session import corner_header, deck_body, run_deck
 from plavro import process
 from plavro.errors import MeasurementError
@@ -29,11 +30,6 @@ def lna_gain(folder, code):
     return float(gain_db(np.abs(data["lna_gain"][at[0]]), 1.0))
 
 
-def worst_s11(folder, code):
-    data = read_wrdata(folder / f"s11_{code:04b}", ["s_1_1"], complex_values=True)
-    return float(np.max(20 * np.log10(np.abs(data["s_1_1"]))))
-
-
 def trimmable(reference, gains, s11):
     """Codes whose gain lies within the window of the reference with S11 met."""
     return [code for code in gains
@@ -56,7 +52,7 @@ def main():
                              corner_header() + process.param_lines(sample)
                              + deck_body("benches/lna_codes.sp", {}))
     gains = {code: lna_gain(sample_folder, code) for code in CODES}
-    s11 = {code: worst_s11(sample_folder, code) for code in CODES}
+    s11 = {code: worst_s11_db(sample_folder / f"s11_{code:04b}") for code in CODES}
     codes = trimmable(reference, gains, s11)
 
     for line in process.describe(sample):
