@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plavro.errors import MeasurementError
+from plavro.dft import window_mean
 from plavro.ngspice import read_wrdata
 
 LO_HZ = 3.9e9
@@ -13,12 +13,8 @@ STOP = 12e-9
 
 
 def mean_power(time, current, voltage, start, stop):
-    """Mean of current times voltage over [start, stop], by the trapezoid rule."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError(f"window {start:.3g} to {stop:.3g} s is outside the record")
-    grid = np.linspace(start, stop, 20001)
-    power = np.interp(grid, time, current * voltage)
-    return float(np.trapezoid(power, grid) / (stop - start))
+    """Mean of current times voltage over [start, stop]."""
+    return window_mean(time, np.asarray(current) * np.asarray(voltage), start, stop)
 
 
 def main():

@@ -28,8 +28,34 @@ def deck_body(path, replace):
     return lines
 
 
-def corner_header():
-    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+def corner_header(header=None):
+    header = header or os.environ["SIGNOFF_HEADER"]
+    return [f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+def header_at(text, temp, vdd):
+    """The corner's header with its temperature and supply replaced.
+
+    The models, resistor and capacitor corners and the mismatch switches are
+    kept, so a part of that corner's process is simulated at another supply
+    and temperature. The header must hold exactly one .temp line and one
+    .param vdd= line.
+    """
+    lines = text.splitlines()
+    for start, new in ((".temp ", f".temp {temp:g}"), (".param vdd=", f".param vdd={vdd:g}")):
+        hits = [index for index, line in enumerate(lines) if line.strip().startswith(start)]
+        if len(hits) != 1:
+            raise MeasurementError(f"the corner header has {len(hits)} lines starting {start.strip()!r}")
+        lines[hits[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def write_header_at(folder, temp, vdd):
+    """Write the corner's header at another temperature and supply and return its path."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    path = Path(folder) / f"header_{temp:g}C_{vdd:g}V.spice"
+    path.write_text(header_at(text, temp, vdd))
+    return path
 
 
 def run_deck(folder, title, lines):

@@ -62,3 +62,20 @@ def tone_phasor(time, values, frequency, start, stop):
 def tone_amplitude(time, values, frequency, start, stop):
     """Peak amplitude of one tone, as tone_phasor but without the phase."""
     return abs(tone_phasor(time, values, frequency, start, stop))
+
+
+def window_mean(time, values, start, stop, points=20001):
+    """Mean of a record over [start, stop], by the trapezoid rule on a uniform grid."""
+    time = real_array(time, "time")
+    values = real_array(values, "values")
+    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError(
+            f"time and values must be 1-D, of equal length and at least two samples, "
+            f"got {time.shape} and {values.shape}"
+        )
+    start = number(start, "window start")
+    stop = number(stop, "window stop")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:.3g} to {stop:.3g} s is outside the record")
+    grid = np.linspace(start, stop, points)
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))

@@ -176,3 +176,27 @@ def test_group_shares_add_up_and_name_their_groups():
     assert shares["m1"] == pytest.approx(0.25)
     assert shares["steering"] == pytest.approx(0.5)
     assert shares["other"] == pytest.approx(0.0, abs=1e-12)
+
+
+def write_if_record(path, positive, negative):
+    time = np.linspace(0.0, 30e-9, 6001)
+    ripple = 0.02 * np.sin(2 * np.pi * 3.9e9 * time)
+    rows = ["time v(if_p) v(if_n)"]
+    rows += [f"{t:.6e} {positive + r:.9e} {negative - r:.9e}" for t, r in zip(time, ripple)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_if_offset_keeps_its_sign(tmp_path):
+    from benches.if_offset import if_offset
+    write_if_record(tmp_path / "a", 1.503, 1.497)
+    offset, common = if_offset(tmp_path / "a")
+    assert offset == pytest.approx(6e-3, abs=1e-6)
+    assert common == pytest.approx(1.5, abs=1e-6)
+    write_if_record(tmp_path / "b", 1.497, 1.503)
+    assert if_offset(tmp_path / "b")[0] == pytest.approx(-6e-3, abs=1e-6)
+
+
+def test_if_offset_of_a_missing_record_fails(tmp_path):
+    from benches.if_offset import if_offset
+    with pytest.raises(MeasurementError):
+        if_offset(tmp_path / "none")

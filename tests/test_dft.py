@@ -144,3 +144,21 @@ def test_bad_frequency_fails(frequency):
 def test_empty_data_fails():
     with pytest.raises(MeasurementError, match="empty"):
         tone_phasor([], [], 1e9, 0.0, 5e-9)
+
+
+def test_window_mean_of_a_ramp_and_an_offset_sine():
+    from plavro.dft import window_mean
+    time = np.linspace(0.0, 10e-9, 5001)
+    assert window_mean(time, 2.0 * time / 10e-9, 0.0, 10e-9) == pytest.approx(1.0, rel=1e-6)
+    # whole periods of a sine leave the offset alone, and the sign is kept
+    sine = -0.3 + 0.5 * np.sin(2 * np.pi * 1e9 * time)
+    assert window_mean(time, sine, 2e-9, 8e-9) == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_window_mean_outside_the_record_fails():
+    from plavro.dft import window_mean
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        window_mean(time, time, 5e-9, 12e-9)
+    with pytest.raises(MeasurementError):
+        window_mean(time, time[:50], 1e-9, 2e-9)
