@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-yield-spread signoff-record clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread signoff-record clean
 
 all: netlists
 
@@ -61,6 +61,13 @@ trim-steps: setup netlists
 	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
 		signoff sim signoff/plavro.toml trim --corner $$corner; \
 		cat build/signoff/plavro.sim.trim/spec/trim/$$corner/command.log; done; } 2>&1 | tee runs/trim_steps.txt
+
+# the search at the full slow and fast corners, where it must land within 1 dB
+trim-records: setup netlists
+	@mkdir -p runs
+	{ for corner in ss_085C_1v62 ff_n40C_1v98; do \
+		signoff sim signoff/plavro.toml trim_landing --corner $$corner; \
+		cat build/signoff/plavro.sim.trim_landing/spec/trim_landing/$$corner/command.log; done; } 2>&1 | tee runs/trim_records.txt
 
 trim-yield-spread: setup netlists
 	@mkdir -p runs
