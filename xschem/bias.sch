@@ -678,18 +678,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2740 -30 2780 -30 {lab=vdd}
-C {devices/lab_pin.sym} 2780 -30 0 1 {name=l123 sig_type=std_logic lab=vdd}
+N 2740 -30 2780 -30 {lab=vpg}
+C {devices/lab_pin.sym} 2780 -30 0 1 {name=l123 sig_type=std_logic lab=vpg}
 N 2700 0 2660 0 {lab=st}
 C {devices/lab_pin.sym} 2660 0 0 0 {name=l124 sig_type=std_logic lab=st}
-N 2740 30 2780 30 {lab=vgn}
-C {devices/lab_pin.sym} 2780 30 0 1 {name=l125 sig_type=std_logic lab=vgn}
+N 2740 30 2780 30 {lab=vss}
+C {devices/lab_pin.sym} 2780 30 0 1 {name=l125 sig_type=std_logic lab=vss}
 N 2740 0 2780 0 {lab=vss}
 C {devices/lab_pin.sym} 2780 0 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {injects into vgn} 2860 -8 0 0 0.25 0.25 {}
+T {pulls vpg down while st is high} 2860 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 0 0 0 {name=MS2
-W=0.42
-L=1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -709,10 +709,10 @@ N 3160 30 3200 30 {lab=vss}
 C {devices/lab_pin.sym} 3200 30 0 1 {name=l129 sig_type=std_logic lab=vss}
 N 3160 0 3200 0 {lab=vss}
 C {devices/lab_pin.sym} 3200 0 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {clears st once vgn is up} 3280 -8 0 0 0.25 0.25 {}
+T {clears st once the core conducts} 3280 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 140 0 0 {name=MS3
 W=0.42
-L=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -724,73 +724,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 2740 170 2780 170 {lab=st}
-C {devices/lab_pin.sym} 2780 170 0 1 {name=l131 sig_type=std_logic lab=st}
-N 2700 140 2660 140 {lab=run}
-C {devices/lab_pin.sym} 2660 140 0 0 {name=l132 sig_type=std_logic lab=run}
 N 2740 110 2780 110 {lab=vdd}
-C {devices/lab_pin.sym} 2780 110 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 110 0 1 {name=l131 sig_type=std_logic lab=vdd}
+N 2700 140 2660 140 {lab=vss}
+C {devices/lab_pin.sym} 2660 140 0 0 {name=l132 sig_type=std_logic lab=vss}
+N 2740 170 2780 170 {lab=st}
+C {devices/lab_pin.sym} 2780 170 0 1 {name=l133 sig_type=std_logic lab=st}
 N 2740 140 2780 140 {lab=vdd}
 C {devices/lab_pin.sym} 2780 140 0 1 {name=l134 sig_type=std_logic lab=vdd}
 T {weak pull-up of st} 2860 132 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 140 0 0 {name=MS4
-W=0.42
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 3160 110 3200 110 {lab=run}
-C {devices/lab_pin.sym} 3200 110 0 1 {name=l135 sig_type=std_logic lab=run}
-N 3120 140 3080 140 {lab=st}
-C {devices/lab_pin.sym} 3080 140 0 0 {name=l136 sig_type=std_logic lab=st}
-N 3160 170 3200 170 {lab=vss}
-C {devices/lab_pin.sym} 3200 170 0 1 {name=l137 sig_type=std_logic lab=vss}
-N 3160 140 3200 140 {lab=vss}
-C {devices/lab_pin.sym} 3200 140 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {holds run low} 3280 132 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 280 0 0 {name=MS5
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2740 310 2780 310 {lab=run}
-C {devices/lab_pin.sym} 2780 310 0 1 {name=l139 sig_type=std_logic lab=run}
-N 2700 280 2660 280 {lab=vpg}
-C {devices/lab_pin.sym} 2660 280 0 0 {name=l140 sig_type=std_logic lab=vpg}
-N 2740 250 2780 250 {lab=vdd}
-C {devices/lab_pin.sym} 2780 250 0 1 {name=l141 sig_type=std_logic lab=vdd}
-N 2740 280 2780 280 {lab=vdd}
-C {devices/lab_pin.sym} 2780 280 0 1 {name=l142 sig_type=std_logic lab=vdd}
-T {sets run once vpg conducts} 2860 272 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3140 280 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-N 3140 250 3180 250 {lab=st}
-C {devices/lab_pin.sym} 3180 250 0 1 {name=l143 sig_type=std_logic lab=st}
-N 3140 310 3180 310 {lab=vdd}
-C {devices/lab_pin.sym} 3180 310 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {st rises with vdd} 3280 272 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 420 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-N 2720 390 2760 390 {lab=run}
-C {devices/lab_pin.sym} 2760 390 0 1 {name=l145 sig_type=std_logic lab=run}
-N 2720 450 2760 450 {lab=vss}
-C {devices/lab_pin.sym} 2760 450 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {run starts low} 2860 412 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} -200 80 0 0 {name=p3 lab=ib_lna}
