@@ -75,3 +75,25 @@ signoff-record: setup netlists
 
 clean:
 	rm -rf build
+
+# drawn cells, one magic script each; the gds stays in build/
+LAYOUTS := bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layouts layout-pictures
+
+layouts: $(LAYOUTS:%=build/layout/%.gds)
+
+check: layouts
+
+# magic keeps reading stdin after a script error, so it gets none and an old gds is removed first
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no layout for $<"; exit 1; }
+
+layout-pictures: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@

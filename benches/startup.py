@@ -38,9 +38,9 @@ def settling_time(time, current, start, band=BAND):
     return float(time[last + 1] - start)
 
 
-def startup_time(time, current, start=RAMP_END):
+def startup_time(time, current, start=RAMP_END, started=STARTED_A):
     """Start-up time after the ramp, or the whole record after it where the bias never starts."""
-    if current[-1] < STARTED_A:
+    if current[-1] < started:
         return float(time[-1] - start), False
     return settling_time(time, current, start), True
 
