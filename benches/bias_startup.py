@@ -21,13 +21,14 @@ def worst_startup(time, currents, start):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    data = read_wrdata(run / "bias_startup", RAMPED + RESTING)
+    data = read_wrdata(run / "bias_startup", RAMPED)
+    rested = read_wrdata(run / "bias_restart", RESTING)
     time = data["time"]
     tail = time >= time[-1] - 0.05 * (time[-1] - RAMP_END)
     for name, label in zip(RAMPED, ("ib_lna", "ib_mix", "ib_lo")):
         print(f"{label}_ua = {np.mean(data[name][tail]) * 1e6:.4g}")
     ramp, started = worst_startup(time, [data[name] for name in RAMPED], RAMP_END)
-    rest, restarted = worst_startup(time, [data[name] for name in RESTING], 0.0)
+    rest, restarted = worst_startup(rested["time"], [rested[name] for name in RESTING], 0.0)
     print(f"started = {int(started and restarted)}")
     print(f"startup_time_us = {ramp * 1e6:.4f}")
     print(f"restart_time_us = {rest * 1e6:.4f}")

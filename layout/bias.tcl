@@ -191,7 +191,7 @@ set m7 [device pfet_01v8 w 1 l 1 nf 1 topc 1 botc 0]
 set m7c [device pfet_01v8 w 4 l 1 nf 1 topc 1 botc 0]
 set ms3 [device pfet_01v8 w 0.42 l 20 nf 1 topc 1 botc 0]
 set r2 [device res_high_po_1p41 w 1.41 l 36.75]
-set r1 [device res_high_po_1p41 w 1.41 l 4.5]
+set r1 [device res_high_po_1p41 w 1.41 l 4.36]
 set cap [device cap_mim_m3_1 w 20 l 20]
 set ptap {vss psd psc}
 set ntap {vdd nsd nsc}

@@ -30,7 +30,8 @@ def test_an_output_that_never_starts_gives_the_whole_record():
 
 
 def test_a_record_without_the_resting_cell_fails(tmp_path, monkeypatch):
-    (tmp_path / "bias_startup").write_text("time vlna#branch\n0 0\n1e-6 1e-4\n")
+    (tmp_path / "bias_startup").write_text("time vlna#branch vmix#branch vlo#branch\n0 0 0 0\n1e-6 1e-4 1e-4 1e-4\n")
+    (tmp_path / "bias_restart").write_text("time vrlna#branch\n0 0\n1e-6 1e-4\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
         main()
