@@ -116,7 +116,7 @@ proc row {ybase units below above tap} {
         via via1 $px $ty 0.26
         lappend xs($side,$net) $px
     }
-    foreach key [array names level] {
+    foreach key [array names xs] {
         set net [lindex [split $key ,] 1]
         track $net [expr {[tcl::mathfunc::min {*}$xs($key)] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs($key)] + 0.3}] $level($key)
     }
