@@ -12,4 +12,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 900)
+box = view.active_cellview().cell.dbbox()
+height = 1000
+view.save_image(png, int(height * box.width() / box.height()) + 20, height)
