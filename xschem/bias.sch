@@ -6,9 +6,9 @@ S {}
 E {}
 T {constant-gm core, K = 4} 120 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
-W=2
-L=0.15
-nf=1
+W=40
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,11 +27,11 @@ N 220 30 260 30 {lab=vss}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 N 220 0 260 0 {lab=vss}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {unit device at the lna density} 340 -8 0 0 0.25 0.25 {}
+T {unit device, four 10/1 fingers, 130 times the old area for matching} 340 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MK1
-W=32
-L=0.5
-nf=4
+W=16
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,11 +50,11 @@ N 640 30 680 30 {lab=vn1}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l7 sig_type=std_logic lab=vn1}
 N 640 0 680 0 {lab=vss}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {self-cascode, fixes m1 vds} 760 -8 0 0 0.25 0.25 {}
+T {self-cascode, 16/1 keeps m1 in triode and the old current at each corner} 760 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=M2A
-W=2
-L=0.15
-nf=1
+W=40
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,11 +73,11 @@ N 220 170 260 170 {lab=vrs}
 C {devices/lab_pin.sym} 260 170 0 1 {name=l11 sig_type=std_logic lab=vrs}
 N 220 140 260 140 {lab=vss}
 C {devices/lab_pin.sym} 260 140 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {k = 4 side, four units} 340 132 0 0 0.25 0.25 {}
+T {k = 4 side, four units of the 40/1 device} 340 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 140 0 0 {name=MK2A
-W=32
-L=0.5
-nf=4
+W=16
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,9 +98,9 @@ N 640 140 680 140 {lab=vss}
 C {devices/lab_pin.sym} 680 140 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {self-cascode, fixes m2 vds} 760 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=M2B
-W=2
-L=0.15
-nf=1
+W=40
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,9 +120,9 @@ C {devices/lab_pin.sym} 260 310 0 1 {name=l19 sig_type=std_logic lab=vrs}
 N 220 280 260 280 {lab=vss}
 C {devices/lab_pin.sym} 260 280 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 280 0 0 {name=MK2B
-W=32
-L=0.5
-nf=4
+W=16
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -142,9 +142,9 @@ C {devices/lab_pin.sym} 680 310 0 1 {name=l23 sig_type=std_logic lab=vn2b}
 N 640 280 680 280 {lab=vss}
 C {devices/lab_pin.sym} 680 280 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=M2C
-W=2
-L=0.15
-nf=1
+W=40
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,9 +164,9 @@ C {devices/lab_pin.sym} 260 450 0 1 {name=l27 sig_type=std_logic lab=vrs}
 N 220 420 260 420 {lab=vss}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 420 0 0 {name=MK2C
-W=32
-L=0.5
-nf=4
+W=16
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,9 +186,9 @@ C {devices/lab_pin.sym} 680 450 0 1 {name=l31 sig_type=std_logic lab=vn2c}
 N 640 420 680 420 {lab=vss}
 C {devices/lab_pin.sym} 680 420 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=M2D
-W=2
-L=0.15
-nf=1
+W=40
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,9 +208,9 @@ C {devices/lab_pin.sym} 260 590 0 1 {name=l35 sig_type=std_logic lab=vrs}
 N 220 560 260 560 {lab=vss}
 C {devices/lab_pin.sym} 260 560 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 560 0 0 {name=MK2D
-W=32
-L=0.5
-nf=4
+W=16
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -229,9 +229,9 @@ N 640 590 680 590 {lab=vn2d}
 C {devices/lab_pin.sym} 680 590 0 1 {name=l39 sig_type=std_logic lab=vn2d}
 N 640 560 680 560 {lab=vss}
 C {devices/lab_pin.sym} 680 560 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=R1A
 W=1.41
-L=4.36
+L=36.75
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -241,12 +241,12 @@ N 200 730 240 730 {lab=vss}
 C {devices/lab_pin.sym} 240 730 0 1 {name=l42 sig_type=std_logic lab=vss}
 N 180 700 140 700 {lab=vss}
 C {devices/lab_pin.sym} 140 700 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {sets gm = 1/r1} 340 692 0 0 0.25 0.25 {}
+T {r1, eight units of the r2 size in parallel, so its mismatch stays under 0.2%} 340 692 0 0 0.25 0.25 {}
 T {pmos mirrors} 960 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3
-W=32
-L=1
-nf=4
+W=64
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,7 +265,7 @@ N 1060 -30 1100 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l46 sig_type=std_logic lab=vdd}
 N 1060 0 1100 0 {lab=vdd}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {feeds m1} 1180 -8 0 0 0.25 0.25 {}
+T {feeds m1, 64/2 doubles the mirror area for matching} 1180 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M3C
 W=128
 L=1
@@ -290,9 +290,9 @@ N 1480 0 1520 0 {lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {self-cascode of m3} 1600 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 140 0 0 {name=M4
-W=32
-L=1
-nf=4
+W=64
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ N 1060 110 1100 110 {lab=vdd}
 C {devices/lab_pin.sym} 1100 110 0 1 {name=l54 sig_type=std_logic lab=vdd}
 N 1060 140 1100 140 {lab=vdd}
 C {devices/lab_pin.sym} 1100 140 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {mirror diode} 1180 132 0 0 0.25 0.25 {}
+T {mirror diode, 64/2 as m3} 1180 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 140 0 0 {name=M4C
 W=128
 L=1
@@ -336,9 +336,9 @@ N 1480 140 1520 140 {lab=vdd}
 C {devices/lab_pin.sym} 1520 140 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {self-cascode of m4} 1600 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 280 0 0 {name=M5
-W=32
-L=1
-nf=4
+W=64
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -357,7 +357,7 @@ N 1060 250 1100 250 {lab=vdd}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l62 sig_type=std_logic lab=vdd}
 N 1060 280 1100 280 {lab=vdd}
 C {devices/lab_pin.sym} 1100 280 0 1 {name=l63 sig_type=std_logic lab=vdd}
-T {ib_lna source} 1180 272 0 0 0.25 0.25 {}
+T {ib_lna source, 64/2 as m3} 1180 272 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 280 0 0 {name=M5C
 W=128
 L=1
@@ -382,9 +382,9 @@ N 1480 280 1520 280 {lab=vdd}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l67 sig_type=std_logic lab=vdd}
 T {self-cascode of m5} 1600 272 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 420 0 0 {name=M6
-W=32
-L=1
-nf=4
+W=64
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -403,7 +403,7 @@ N 1060 390 1100 390 {lab=vdd}
 C {devices/lab_pin.sym} 1100 390 0 1 {name=l70 sig_type=std_logic lab=vdd}
 N 1060 420 1100 420 {lab=vdd}
 C {devices/lab_pin.sym} 1100 420 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {ib_mix source} 1180 412 0 0 0.25 0.25 {}
+T {ib_mix source, 64/2 as m3} 1180 412 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 420 0 0 {name=M6C
 W=128
 L=1
@@ -435,8 +435,8 @@ C {devices/lab_pin.sym} 1080 590 0 1 {name=l77 sig_type=std_logic lab=vdd}
 T {holds vpg to vdd} 1180 552 0 0 0.25 0.25 {}
 T {ir-constant reference} 1800 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M7
-W=1
-L=1
+W=2.15
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -456,7 +456,7 @@ N 1900 -30 1940 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l80 sig_type=std_logic lab=vdd}
 N 1900 0 1940 0 {lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {bias of ma, 1/32} 2020 -8 0 0 0.25 0.25 {}
+T {bias of ma, 1/30, at the mirrors' length so ib_lo holds its value} 2020 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M7C
 W=4
 L=1
@@ -738,3 +738,87 @@ C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} -200 80 0 0 {name=p3 lab=ib_lna}
 C {devices/opin.sym} -200 120 0 0 {name=p4 lab=ib_mix}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=ib_lo}
+C {sky130_fd_pr/res_high_po.sym} 200 840 0 0 {name=R1B
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 810 240 810 {lab=vrs}
+C {devices/lab_pin.sym} 240 810 0 1 {name=l200 sig_type=std_logic lab=vrs}
+N 200 870 240 870 {lab=vss}
+C {devices/lab_pin.sym} 240 870 0 1 {name=l201 sig_type=std_logic lab=vss}
+N 180 840 140 840 {lab=vss}
+C {devices/lab_pin.sym} 140 840 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 980 0 0 {name=R1C
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 950 240 950 {lab=vrs}
+C {devices/lab_pin.sym} 240 950 0 1 {name=l203 sig_type=std_logic lab=vrs}
+N 200 1010 240 1010 {lab=vss}
+C {devices/lab_pin.sym} 240 1010 0 1 {name=l204 sig_type=std_logic lab=vss}
+N 180 980 140 980 {lab=vss}
+C {devices/lab_pin.sym} 140 980 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1120 0 0 {name=R1D
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1090 240 1090 {lab=vrs}
+C {devices/lab_pin.sym} 240 1090 0 1 {name=l206 sig_type=std_logic lab=vrs}
+N 200 1150 240 1150 {lab=vss}
+C {devices/lab_pin.sym} 240 1150 0 1 {name=l207 sig_type=std_logic lab=vss}
+N 180 1120 140 1120 {lab=vss}
+C {devices/lab_pin.sym} 140 1120 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1260 0 0 {name=R1E
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1230 240 1230 {lab=vrs}
+C {devices/lab_pin.sym} 240 1230 0 1 {name=l209 sig_type=std_logic lab=vrs}
+N 200 1290 240 1290 {lab=vss}
+C {devices/lab_pin.sym} 240 1290 0 1 {name=l210 sig_type=std_logic lab=vss}
+N 180 1260 140 1260 {lab=vss}
+C {devices/lab_pin.sym} 140 1260 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1400 0 0 {name=R1F
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1370 240 1370 {lab=vrs}
+C {devices/lab_pin.sym} 240 1370 0 1 {name=l212 sig_type=std_logic lab=vrs}
+N 200 1430 240 1430 {lab=vss}
+C {devices/lab_pin.sym} 240 1430 0 1 {name=l213 sig_type=std_logic lab=vss}
+N 180 1400 140 1400 {lab=vss}
+C {devices/lab_pin.sym} 140 1400 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1540 0 0 {name=R1G
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1510 240 1510 {lab=vrs}
+C {devices/lab_pin.sym} 240 1510 0 1 {name=l215 sig_type=std_logic lab=vrs}
+N 200 1570 240 1570 {lab=vss}
+C {devices/lab_pin.sym} 240 1570 0 1 {name=l216 sig_type=std_logic lab=vss}
+N 180 1540 140 1540 {lab=vss}
+C {devices/lab_pin.sym} 140 1540 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1680 0 0 {name=R1H
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1650 240 1650 {lab=vrs}
+C {devices/lab_pin.sym} 240 1650 0 1 {name=l218 sig_type=std_logic lab=vrs}
+N 200 1710 240 1710 {lab=vss}
+C {devices/lab_pin.sym} 240 1710 0 1 {name=l219 sig_type=std_logic lab=vss}
+N 180 1680 140 1680 {lab=vss}
+C {devices/lab_pin.sym} 140 1680 0 0 {name=l220 sig_type=std_logic lab=vss}
