@@ -181,8 +181,8 @@ set xstart [expr {$trunk(st) + 1.8}]
 
 # kit devices, unit sizes of the mirrors
 set pu [device pfet_01v8 w 8 l 1 nf 1 topc 1 botc 0]
-set nu [device nfet_01v8 w 2 l 0.15 nf 1 topc 1 botc 0]
-set ku [device nfet_01v8 w 8 l 0.5 nf 1 topc 1 botc 0]
+set nu [device nfet_01v8 w 10 l 1 nf 1 topc 1 botc 0]
+set ku [device nfet_01v8 w 8 l 1 nf 1 topc 1 botc 0]
 set cu [device nfet_01v8 w 4 l 0.5 nf 1 topc 1 botc 0]
 set ma [device nfet_01v8 w 0.42 l 1.5 nf 1 topc 1 botc 0]
 set ms1 [device nfet_01v8 w 0.42 l 1 nf 1 topc 1 botc 0]
@@ -191,14 +191,15 @@ set m7 [device pfet_01v8 w 1 l 1 nf 1 topc 1 botc 0]
 set m7c [device pfet_01v8 w 4 l 1 nf 1 topc 1 botc 0]
 set ms3 [device pfet_01v8 w 0.42 l 20 nf 1 topc 1 botc 0]
 set r2 [device res_high_po_1p41 w 1.41 l 36.75]
-set r1 [device res_high_po_1p41 w 1.41 l 4.36]
 set cap [device cap_mim_m3_1 w 20 l 20]
 set ptap {vss psd psc}
 set ntap {vdd nsd nsc}
 
-# resistors, r2 in four units beside rs, dummies at both ends
+# resistors of one size, r2 in four units beside rs, then the eight units of r1, dummies at both ends
 set resistors [list [list $r2 vss vss] [list $r2 vcs vss] [list $r2 vr vr1] [list $r2 vr2 vr1] \
-                   [list $r2 vr2 vr3] [list $r2 vss vr3] [list $r1 vrs vss] [list $r2 vss vss]]
+                   [list $r2 vr2 vr3] [list $r2 vss vr3]]
+for {set k 0} {$k < 8} {incr k} { lappend resistors [list $r2 vrs vss] }
+lappend resistors [list $r2 vss vss]
 set ytop [bank 1.0 $resistors {vr1 vr2 vr3} $ptap]
 
 # ir-constant loop and start-up, nmos
@@ -207,14 +208,19 @@ set units [list [list $ma {vss vx vr}] [list $cu {vcs vpl vx}] [list $cu {vcs vp
 lassign [row $ytop $units {vss vx vcs vpl vpg st} {vr vx st vgn} $ptap] xend ytop
 set ycx [expr {$ytop + 8.0}]
 
-# constant-gm core, m1 at the centre of the four m2 units
-set units [list [list $nu {vss vss vss}] [list $nu {vrs vn2a vgn}] [list $nu {vrs vn2b vgn}] \
-               [list $nu {vss vn1 vgn}] [list $nu {vrs vn2c vgn}] [list $nu {vrs vn2d vgn}] [list $nu {vss vss vss}]]
-lassign [row $ytop $units {vss vrs vn1 vn2a vn2b vn2c vn2d} {vgn} $ptap] xend ytop
+# constant-gm core, two equal rows, each unit mirrored about the row centre
+for {set k 0} {$k < 2} {incr k} {
+    set units [list [list $nu {vss vss vss}]]
+    foreach name {a b 1 c d d c 1 b a} {
+        if {$name eq "1"} { lappend units [list $nu {vss vn1 vgn}] } else { lappend units [list $nu "vrs vn2$name vgn"] }
+    }
+    lappend units [list $nu {vss vss vss}]
+    lassign [row $ytop $units {vss vrs vn1 vn2a vn2b vn2c vn2d} {vgn} $ptap] xend ytop
+}
 
 # self-cascodes of the core, common centroid
 set units [list [list $ku {vss vss vss}]]
-foreach name {a b 1 c d d c 1 b a a b 1 c d d c 1 b a} {
+foreach name {a b c 1 d d 1 c b a} {
     if {$name eq "1"} { lappend units [list $ku {vn1 vgn vgn}] } else { lappend units [list $ku "vn2$name vpg vgn"] }
 }
 lappend units [list $ku {vss vss vss}]
@@ -224,12 +230,14 @@ lassign [row $ytop $units {vss vn1 vn2a vn2b vn2c vn2d vgn vpg} {vgn} $ptap] xen
 set nwell_bottom [expr {$ytop + 0.6}]
 set units [list [list $m7 {vdd vp7 vpg}] [list $m7c {vp7 vx vpg}] [list $ms3 {vdd st vss}]]
 lassign [row $ytop $units {vdd vp7 vx st} {vpg vss} $ntap] xend ytop
+set nwell_end $xend
 
 # ir-constant output mirror, common centroid
 set units [list [list $pu {vdd vdd vdd}]]
 foreach name {ib_lo vpl ib_lo ib_lo vr ib_lo} { lappend units [list $pu "vdd $name vpl"] }
 lappend units [list $pu {vdd vdd vdd}]
 lassign [row $ytop $units {vdd ib_lo vpl vr} {vpl} $ntap] xend ytop
+set nwell_end [expr {max($nwell_end, $xend)}]
 set yc1 [expr {$ytop + 12.0}]
 
 # constant-gm mirrors, m3 to m6 below and their self-cascodes above, abcd dcba in every row
@@ -238,14 +246,16 @@ set units [list [list $pu {vdd vdd vdd}]]
 foreach name $order { lappend units [list $pu "vdd $name vpg"] }
 lappend units [list $pu {vdd vdd vdd}]
 lassign [row $ytop $units {vdd vp3 vp4 vp5 vp6} {vpg} $ntap] xend ytop
+set nwell_end [expr {max($nwell_end, $xend)}]
 array set drain {vp3 vgn vp4 vpg vp5 ib_lna vp6 ib_mix}
 for {set k 0} {$k < 4} {incr k} {
     set units [list [list $pu {vdd vdd vdd}]]
     foreach name $order { lappend units [list $pu "$name $drain($name) vpg"] }
     lappend units [list $pu {vdd vdd vdd}]
     lassign [row $ytop $units {vdd vp3 vp4 vp5 vp6 vgn vpg ib_lna ib_mix} {vpg} $ntap] xend ytop
+    set nwell_end [expr {max($nwell_end, $xend)}]
 }
-rect nwell [expr {$xstart - 1.5}] $nwell_bottom [expr {$xend + 0.5}] [expr {$ytop + 0.5}]
+rect nwell [expr {$xstart - 1.5}] $nwell_bottom [expr {$nwell_end + 0.5}] [expr {$ytop + 0.5}]
 
 # mims over the nmos rows and over the pmos mirrors
 mim $cap [expr {$xstart + 13.0}] $ycx vss vx

@@ -244,9 +244,9 @@ C {devices/lab_pin.sym} 140 700 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {r1, eight units of the r2 size in parallel, so its mismatch stays under 0.2%} 340 692 0 0 0.25 0.25 {}
 T {pmos mirrors} 960 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3
-W=64
-L=2
-nf=8
+W=32
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,7 +265,7 @@ N 1060 -30 1100 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l46 sig_type=std_logic lab=vdd}
 N 1060 0 1100 0 {lab=vdd}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {feeds m1, 64/2 doubles the mirror area for matching} 1180 -8 0 0 0.25 0.25 {}
+T {feeds m1} 1180 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M3C
 W=128
 L=1
@@ -290,9 +290,9 @@ N 1480 0 1520 0 {lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {self-cascode of m3} 1600 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 140 0 0 {name=M4
-W=64
-L=2
-nf=8
+W=32
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ N 1060 110 1100 110 {lab=vdd}
 C {devices/lab_pin.sym} 1100 110 0 1 {name=l54 sig_type=std_logic lab=vdd}
 N 1060 140 1100 140 {lab=vdd}
 C {devices/lab_pin.sym} 1100 140 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {mirror diode, 64/2 as m3} 1180 132 0 0 0.25 0.25 {}
+T {mirror diode} 1180 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 140 0 0 {name=M4C
 W=128
 L=1
@@ -336,9 +336,9 @@ N 1480 140 1520 140 {lab=vdd}
 C {devices/lab_pin.sym} 1520 140 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {self-cascode of m4} 1600 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 280 0 0 {name=M5
-W=64
-L=2
-nf=8
+W=32
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -357,7 +357,7 @@ N 1060 250 1100 250 {lab=vdd}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l62 sig_type=std_logic lab=vdd}
 N 1060 280 1100 280 {lab=vdd}
 C {devices/lab_pin.sym} 1100 280 0 1 {name=l63 sig_type=std_logic lab=vdd}
-T {ib_lna source, 64/2 as m3} 1180 272 0 0 0.25 0.25 {}
+T {ib_lna source} 1180 272 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 280 0 0 {name=M5C
 W=128
 L=1
@@ -382,9 +382,9 @@ N 1480 280 1520 280 {lab=vdd}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l67 sig_type=std_logic lab=vdd}
 T {self-cascode of m5} 1600 272 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 420 0 0 {name=M6
-W=64
-L=2
-nf=8
+W=32
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -403,7 +403,7 @@ N 1060 390 1100 390 {lab=vdd}
 C {devices/lab_pin.sym} 1100 390 0 1 {name=l70 sig_type=std_logic lab=vdd}
 N 1060 420 1100 420 {lab=vdd}
 C {devices/lab_pin.sym} 1100 420 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {ib_mix source, 64/2 as m3} 1180 412 0 0 0.25 0.25 {}
+T {ib_mix source} 1180 412 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 420 0 0 {name=M6C
 W=128
 L=1
@@ -435,8 +435,8 @@ C {devices/lab_pin.sym} 1080 590 0 1 {name=l77 sig_type=std_logic lab=vdd}
 T {holds vpg to vdd} 1180 552 0 0 0.25 0.25 {}
 T {ir-constant reference} 1800 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M7
-W=2.15
-L=2
+W=1
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -456,7 +456,7 @@ N 1900 -30 1940 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l80 sig_type=std_logic lab=vdd}
 N 1900 0 1940 0 {lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {bias of ma, 1/30, at the mirrors' length so ib_lo holds its value} 2020 -8 0 0 0.25 0.25 {}
+T {bias of ma, 1/32} 2020 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M7C
 W=4
 L=1
