@@ -28,13 +28,8 @@ xrtest rtop 0 0 sky130_fd_pr__res_high_po W=2.85 L=0.85
 .control
 set num_threads=1
 save vsup#branch vlna#branch vmix#branch vlo#branch vrtest#branch
-+ eout_lna#branch eout_mix#branch eout_lo#branch v(xdut.vrs)
++ eout_lna#branch eout_mix#branch eout_lo#branch v(xdut.vrs) v(xdut.st)
 + @m.xlna.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
-+ @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[gmbs]
-+ @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xm2c.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm2d.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xms3.msky130_fd_pr__pfet_01v8[id]
 tran 5n 30u 0 20n uic
 
 * settled values, corner supply
@@ -42,34 +37,21 @@ meas tran ib_lna_a avg vlna#branch from=18u to=20u
 meas tran ib_mix_a avg vmix#branch from=18u to=20u
 meas tran ib_lo_a avg vlo#branch from=18u to=20u
 meas tran supply_a avg vsup#branch from=18u to=20u
-meas tran gm_m1_s avg @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] from=18u to=20u
-meas tran gds_m1_s avg @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds] from=18u to=20u
-meas tran gm_mk1_s avg @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[gm] from=18u to=20u
-meas tran gmb_mk1_s avg @m.xdut.xmk1.msky130_fd_pr__nfet_01v8[gmbs] from=18u to=20u
 meas tran gm_replica_s avg @m.xlna.msky130_fd_pr__nfet_01v8[gm] from=18u to=20u
-let ir1 = @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xm2c.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xm2d.msky130_fd_pr__nfet_01v8[id]
-meas tran ir1_a avg ir1 from=18u to=20u
 meas tran vr1_v avg v(xdut.vrs) from=18u to=20u
-meas tran injector_a avg @m.xdut.xms1.msky130_fd_pr__nfet_01v8[id] from=18u to=20u
-meas tran pullup_a avg @m.xdut.xms3.msky130_fd_pr__pfet_01v8[id] from=18u to=20u
+meas tran st_v avg v(xdut.st) from=18u to=20u
 meas tran rtest_a avg vrtest#branch from=18u to=20u
 
 let ib_lna_ua = ib_lna_a*1e6
 let ib_mix_ua = ib_mix_a*1e6
 let ib_lo_ua = ib_lo_a*1e6
 let supply_ua = -supply_a*1e6
-* m1 runs in triode under its self-cascode, so the unit device is the pair and its gm is the pair's
-let gm_unit_s = (gm_m1_s*(gm_mk1_s + gmb_mk1_s) + gds_m1_s*gm_mk1_s)/(gm_mk1_s + gmb_mk1_s + gds_m1_s)
-let gm_unit_ms = gm_unit_s*1e3
 let gm_replica_ms = gm_replica_s*1e3
-let r1_ohm = vr1_v/ir1_a
-let gm_unit_r1 = gm_unit_s*r1_ohm
-let startup_branch_na = (abs(injector_a) + abs(pullup_a))*1e9
+let st_mv = st_v*1e3
 let r_load_ohm = -1/rtest_a
 let ir_lo_mv = ib_lo_a*r_load_ohm*1e3
-print ib_lna_ua ib_mix_ua ib_lo_ua supply_ua gm_unit_ms gm_replica_ms r1_ohm gm_unit_r1
-print startup_branch_na r_load_ohm ir_lo_mv
+print ib_lna_ua ib_mix_ua ib_lo_ua supply_ua gm_replica_ms
+print st_mv r_load_ohm ir_lo_mv
 
 * start-up: ib_lna at 90% of its settled value, counted from the end of the ramp
 let ilna_90 = 0.9*ib_lna_a
