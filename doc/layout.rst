@@ -51,18 +51,39 @@ Matching in the bias cell
      - pfet 8/1
      - M10 M8 M10 M10 M9 M10, a dummy at each end
    * - M1, M2A to M2D (K = 4 core)
-     - nfet 2/0.15
-     - M2A M2B M1 M2C M2D, a dummy at each end
+     - nfet 10/1
+     - two equal rows of 10 in A B 1 C D D C 1 B A order, so every device is centred on its row, a dummy at each row end
    * - MK1, MK2A to MK2D (self-cascodes of the core)
-     - nfet 8/0.5
-     - common centroid over 20 units, a dummy at each end
-   * - R2A to R2D and RS
+     - nfet 8/1
+     - A B C 1 D D 1 C B A, a dummy at each end
+   * - R2A to R2D, RS and R1A to R1H
      - res_high_po 1.41 by 36.75 um
      - adjacent, a dummy at each end of the bank
 
 A dummy has its gate and drain shorted to its source over its top, so LVS
-drops it and it needs no gate track. The cell measures 59.0 by 152.0 um
-(8963 um2).
+drops it and it needs no gate track. The n-well spans the widest p-channel
+row. The cell measures 59.0 by 195.6 um (11535 um2).
+
+The core's units are large because the spread of the output currents scales
+with the threshold mismatch of M1 against the M2 group, and of MK1 against the
+MK2 group, over the drop across R1 (about 0.11 V at tt_027C_1v80). R1 is eight
+units of the R2 size in parallel, because a relative error of R1 moves the
+current about twice as far. The table gives the spread of ib_lna and ib_mix
+in the bias_dc testbench over 20 mismatch samples (seeds 1 to 20) at
+tt_027C_1v80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - ib_lna sigma/mean
+     - ib_mix sigma/mean
+   * - schematic
+     - 1.32%
+     - 1.31%
+   * - extracted layout
+     - 1.50%
+     - 1.49%
 
 Traps
 -----
@@ -81,6 +102,12 @@ These were met while drawing the bias cell.
 - After an error in the script Magic keeps reading standard input, so the make
   rule feeds it none, removes the old GDS first and fails when none is
   written.
+- An n-well drawn to the end of the last row leaves any wider row below it
+  partly outside, which fails the well spacing and latch-up rules.
+- Devices are renumbered in the extracted netlist, so a testbench that probes
+  a device inside the cell (``@m.xdut...``) runs only on the schematic.
+  bias_dc reads port currents and net voltages, and bias_gm holds the device
+  probes.
 - Units of one device in parallel are matched by LVS against one schematic
   device with ``nf``. Nets that LVS cannot tell apart, such as the four
   cascode nodes of the core, keep layout names in the extracted netlist, so a
