@@ -27,7 +27,7 @@ N 220 30 260 30 {lab=vss}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 N 220 0 260 0 {lab=vss}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {unit device, four 10/1 fingers, 130 times the old area for matching} 340 -8 0 0 0.25 0.25 {}
+T {unit device, four 10/1 fingers, 40 um2 for threshold matching} 340 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MK1
 W=16
 L=1
@@ -50,7 +50,7 @@ N 640 30 680 30 {lab=vn1}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l7 sig_type=std_logic lab=vn1}
 N 640 0 680 0 {lab=vss}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {self-cascode, 16/1 keeps m1 in triode and the old current at each corner} 760 -8 0 0 0.25 0.25 {}
+T {self-cascode, 16/1 holds m1 in triode and sets the current's corner spread} 760 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=M2A
 W=40
 L=1
@@ -96,7 +96,7 @@ N 640 170 680 170 {lab=vn2a}
 C {devices/lab_pin.sym} 680 170 0 1 {name=l15 sig_type=std_logic lab=vn2a}
 N 640 140 680 140 {lab=vss}
 C {devices/lab_pin.sym} 680 140 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {self-cascode, fixes m2 vds} 760 132 0 0 0.25 0.25 {}
+T {self-cascode of m2, 16/1 as mk1} 760 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=M2B
 W=40
 L=1
