@@ -4,160 +4,267 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -1500 -900 0 0 {name=p0 lab=vdd}
-C {lab_pin.sym} -1500 -900 0 1 {name=p1 sig_type=std_logic lab=vdd}
-C {iopin.sym} -1500 -840 0 0 {name=p2 lab=vss}
-C {lab_pin.sym} -1500 -840 0 1 {name=p3 sig_type=std_logic lab=vss}
-C {iopin.sym} -1500 -780 0 0 {name=p4 lab=rf}
-C {lab_pin.sym} -1500 -780 0 1 {name=p5 sig_type=std_logic lab=rf}
-C {iopin.sym} -1500 -720 0 0 {name=p6 lab=lo_p}
-C {lab_pin.sym} -1500 -720 0 1 {name=p7 sig_type=std_logic lab=lo_p}
-C {iopin.sym} -1500 -660 0 0 {name=p8 lab=lo_n}
-C {lab_pin.sym} -1500 -660 0 1 {name=p9 sig_type=std_logic lab=lo_n}
-C {iopin.sym} -1500 -600 0 0 {name=p10 lab=if_p}
-C {lab_pin.sym} -1500 -600 0 1 {name=p11 sig_type=std_logic lab=if_p}
-C {iopin.sym} -1500 -540 0 0 {name=p12 lab=if_n}
-C {lab_pin.sym} -1500 -540 0 1 {name=p13 sig_type=std_logic lab=if_n}
-C {iopin.sym} -1500 -480 0 0 {name=p14 lab=ib}
-C {lab_pin.sym} -1500 -480 0 1 {name=p15 sig_type=std_logic lab=ib}
-T {if loads} -760 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -760 -960 0 0 {name=R1 W=2.85 L=5.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -760 -990 0 1 {name=p16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -760 -930 0 1 {name=p17 sig_type=std_logic lab=if_p}
-C {lab_pin.sym} -780 -960 0 0 {name=p18 sig_type=std_logic lab=vss}
-T {two in parallel make 410 ohm, under 0.4 V drop at ss 85 C} -820 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -560 -960 0 0 {name=R2 W=2.85 L=5.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -560 -990 0 1 {name=p19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -560 -930 0 1 {name=p20 sig_type=std_logic lab=if_p}
-C {lab_pin.sym} -580 -960 0 0 {name=p21 sig_type=std_logic lab=vss}
-T {two in parallel make 410 ohm, under 0.4 V drop at ss 85 C} -620 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 -960 0 0 {name=R3 W=2.85 L=5.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 560 -990 0 1 {name=p22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 560 -930 0 1 {name=p23 sig_type=std_logic lab=if_n}
-C {lab_pin.sym} 540 -960 0 0 {name=p24 sig_type=std_logic lab=vss}
-T {two in parallel make 410 ohm, under 0.4 V drop at ss 85 C} 500 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 760 -960 0 0 {name=R4 W=2.85 L=5.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 760 -990 0 1 {name=p25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 760 -930 0 1 {name=p26 sig_type=std_logic lab=if_n}
-C {lab_pin.sym} 740 -960 0 0 {name=p27 sig_type=std_logic lab=vss}
-T {two in parallel make 410 ohm, under 0.4 V drop at ss 85 C} 700 -900 0 0 0.2 0.2 {}
-T {switching quad} -1060 -780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -680 0 0 {name=M1 W=30 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -710 0 1 {name=p28 sig_type=std_logic lab=if_p}
-C {lab_pin.sym} -620 -680 0 0 {name=p29 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} -580 -650 0 1 {name=p30 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} -580 -680 0 1 {name=p31 sig_type=std_logic lab=vss}
-T {wide for low vgs at the lo crossing} -660 -630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -680 0 0 {name=M2 W=30 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -710 0 1 {name=p32 sig_type=std_logic lab=if_n}
-C {lab_pin.sym} -320 -680 0 0 {name=p33 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} -280 -650 0 1 {name=p34 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} -280 -680 0 1 {name=p35 sig_type=std_logic lab=vss}
-T {same unit as M1} -360 -630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M3 W=30 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -710 0 1 {name=p36 sig_type=std_logic lab=if_n}
-C {lab_pin.sym} 280 -680 0 0 {name=p37 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 320 -650 0 1 {name=p38 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 320 -680 0 1 {name=p39 sig_type=std_logic lab=vss}
-T {same unit as M1} 240 -630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -680 0 0 {name=M4 W=30 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -710 0 1 {name=p40 sig_type=std_logic lab=if_p}
-C {lab_pin.sym} 580 -680 0 0 {name=p41 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 620 -650 0 1 {name=p42 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 620 -680 0 1 {name=p43 sig_type=std_logic lab=vss}
-T {same unit as M1} 540 -630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -680 0 0 {name=M5 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -880 -710 0 1 {name=p44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -920 -680 0 0 {name=p45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -880 -650 0 1 {name=p46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -880 -680 0 1 {name=p47 sig_type=std_logic lab=vss}
-T {array end dummy, one quad finger} -960 -630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -680 0 0 {name=M6 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -710 0 1 {name=p48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 -680 0 0 {name=p49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -650 0 1 {name=p50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -680 0 1 {name=p51 sig_type=std_logic lab=vss}
-T {array end dummy, one quad finger} 840 -630 0 0 0.2 0.2 {}
-T {rf pair} -560 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -450 -380 0 0 {name=M7 W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -430 -410 0 1 {name=p52 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} -470 -380 0 0 {name=p53 sig_type=std_logic lab=g_p}
-C {lab_pin.sym} -430 -350 0 1 {name=p54 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -430 -380 0 1 {name=p55 sig_type=std_logic lab=vss}
-T {9.6 mS at 0.8 mA, 3 um fingers, small gate on the lna tank} -510 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -380 0 0 {name=M8 W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 -410 0 1 {name=p56 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 430 -380 0 0 {name=p57 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 470 -350 0 1 {name=p58 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 470 -380 0 1 {name=p59 sig_type=std_logic lab=vss}
-T {same as M7, gate held at the bias} 390 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 -380 0 0 {name=C1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1000 -410 0 1 {name=p60 sig_type=std_logic lab=g_p}
-C {lab_pin.sym} -1000 -350 0 1 {name=p61 sig_type=std_logic lab=rf}
-T {0.65 pF, over ten times the pair's gate} -1060 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -800 -380 0 0 {name=R5 W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -800 -410 0 1 {name=p62 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -800 -350 0 1 {name=p63 sig_type=std_logic lab=g_p}
-C {lab_pin.sym} -820 -380 0 0 {name=p64 sig_type=std_logic lab=vss}
-T {10 kohm, light load on the lna tank} -860 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -380 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -410 0 1 {name=p65 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 800 -350 0 1 {name=p66 sig_type=std_logic lab=vss}
-T {0.29 pF, charged by ib in 3 ns} 740 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 1 {name=p67 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 300 -70 0 1 {name=p68 sig_type=std_logic lab=vss}
-T {1.8 pF, 22 ohm at 4 GHz holds the tail still} 240 -40 0 0 0.2 0.2 {}
-T {tail mirror and bias replica} -160 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M9 W=128 L=0.15 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=p69 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 -100 0 0 {name=p70 sig_type=std_logic lab=tail_g}
-C {lab_pin.sym} 20 -70 0 1 {name=p71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -100 0 1 {name=p72 sig_type=std_logic lab=vss}
-T {sixteen units of M11, 1.6 mA} -60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 -380 0 0 {name=M10 W=6 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1170 -410 0 1 {name=p73 sig_type=std_logic lab=tail_g}
-C {lab_pin.sym} 1130 -380 0 0 {name=p74 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1170 -350 0 1 {name=p75 sig_type=std_logic lab=rep_s}
-C {lab_pin.sym} 1170 -380 0 1 {name=p76 sig_type=std_logic lab=vss}
-T {M7 over 8 at 100 uA} 1090 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 -100 0 0 {name=M11 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1170 -130 0 1 {name=p77 sig_type=std_logic lab=rep_s}
-C {lab_pin.sym} 1130 -100 0 0 {name=p78 sig_type=std_logic lab=tail_g}
-C {lab_pin.sym} 1170 -70 0 1 {name=p79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1170 -100 0 1 {name=p80 sig_type=std_logic lab=vss}
-T {tail unit, 4 um fingers} 1090 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -240 0 0 {name=R6 W=0.35 L=1.45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -270 0 1 {name=p81 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 900 -210 0 1 {name=p82 sig_type=std_logic lab=tail_g}
-C {lab_pin.sym} 880 -240 0 0 {name=p83 sig_type=std_logic lab=vss}
-T {2.4 kohm sets the tail node near 0.22 V} 840 -160 0 0 0.2 0.2 {}
-T {wire loads, estimated from the route} -1060 100 0 0 0.3 0.3 {}
-C {capa.sym} -1000 220 0 0 {name=C3 m=1 value=20f}
-C {lab_pin.sym} -1000 190 0 1 {name=p84 sig_type=std_logic lab=rf}
-C {lab_pin.sym} -1000 250 0 1 {name=p85 sig_type=std_logic lab=vss}
-T {lna output route} -1060 270 0 0 0.2 0.2 {}
-C {capa.sym} -740 220 0 0 {name=C4 m=1 value=10f}
-C {lab_pin.sym} -740 190 0 1 {name=p86 sig_type=std_logic lab=g_p}
-C {lab_pin.sym} -740 250 0 1 {name=p87 sig_type=std_logic lab=vss}
-T {gate stub} -800 270 0 0 0.2 0.2 {}
-C {capa.sym} -480 220 0 0 {name=C5 m=1 value=10f}
-C {lab_pin.sym} -480 190 0 1 {name=p88 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} -480 250 0 1 {name=p89 sig_type=std_logic lab=vss}
-T {quad source strap} -540 270 0 0 0.2 0.2 {}
-C {capa.sym} -220 220 0 0 {name=C6 m=1 value=10f}
-C {lab_pin.sym} -220 190 0 1 {name=p90 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} -220 250 0 1 {name=p91 sig_type=std_logic lab=vss}
-T {quad source strap} -280 270 0 0 0.2 0.2 {}
-C {capa.sym} 40 220 0 0 {name=C7 m=1 value=10f}
-C {lab_pin.sym} 40 190 0 1 {name=p92 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 40 250 0 1 {name=p93 sig_type=std_logic lab=vss}
-T {tail strap} -20 270 0 0 0.2 0.2 {}
-C {capa.sym} 300 220 0 0 {name=C8 m=1 value=10f}
-C {lab_pin.sym} 300 190 0 1 {name=p94 sig_type=std_logic lab=lo_p}
-C {lab_pin.sym} 300 250 0 1 {name=p95 sig_type=std_logic lab=vss}
-T {gate strap, two quad gates} 240 270 0 0 0.2 0.2 {}
-C {capa.sym} 560 220 0 0 {name=C9 m=1 value=10f}
-C {lab_pin.sym} 560 190 0 1 {name=p96 sig_type=std_logic lab=lo_n}
-C {lab_pin.sym} 560 250 0 1 {name=p97 sig_type=std_logic lab=vss}
-T {gate strap, two quad gates} 500 270 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -1400 -960 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1400 -920 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -1400 -880 0 0 {name=p3 lab=rf}
+C {devices/ipin.sym} -1400 -840 0 0 {name=p4 lab=lo_p}
+C {devices/ipin.sym} -1400 -800 0 0 {name=p5 lab=lo_n}
+C {devices/opin.sym} -1400 -760 0 0 {name=p6 lab=if_p}
+C {devices/opin.sym} -1400 -720 0 0 {name=p7 lab=if_n}
+C {devices/ipin.sym} -1400 -680 0 0 {name=p8 lab=ib}
+T {if loads} -260 -1080 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po.sym} 20 -940 0 0 {name=RLP[1:0] W=6 L=11.3 model=res_high_po spiceprefix=X mult=1}
+N 20 -970 20 -990 {lab=vdd}
+C {devices/lab_pin.sym} 20 -990 0 1 {name=l1 sig_type=std_logic lab=vdd}
+N 20 -910 20 -890 {lab=if_p}
+C {devices/lab_pin.sym} 20 -890 0 1 {name=l2 sig_type=std_logic lab=if_p}
+N 0 -940 -20 -940 {lab=vss}
+C {devices/lab_pin.sym} -20 -940 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 -940 0 0 {name=RLN[1:0] W=6 L=11.3 model=res_high_po spiceprefix=X mult=1}
+N 620 -970 620 -990 {lab=vdd}
+C {devices/lab_pin.sym} 620 -990 0 1 {name=l4 sig_type=std_logic lab=vdd}
+N 620 -910 620 -890 {lab=if_n}
+C {devices/lab_pin.sym} 620 -890 0 1 {name=l5 sig_type=std_logic lab=if_n}
+N 600 -940 580 -940 {lab=vss}
+C {devices/lab_pin.sym} 580 -940 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {two 6 um units a side, their value sets the gain} 60 -960 0 0 0.25 0.25 {}
+T {same as rlp} 660 -960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -940 0 0 {name=RLD[1:0] W=6 L=11.3 model=res_high_po spiceprefix=X mult=1}
+N -200 -970 -200 -990 {lab=vdd}
+C {devices/lab_pin.sym} -200 -990 0 1 {name=l7 sig_type=std_logic lab=vdd}
+N -200 -910 -200 -890 {lab=vdd}
+C {devices/lab_pin.sym} -200 -890 0 1 {name=l8 sig_type=std_logic lab=vdd}
+N -220 -940 -240 -940 {lab=vss}
+C {devices/lab_pin.sym} -240 -940 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {array end dummies} -160 -960 0 0 0.25 0.25 {}
+T {switching quad} -260 -800 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MQ1[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -730 20 -750 {lab=if_p}
+C {devices/lab_pin.sym} 20 -750 0 1 {name=l10 sig_type=std_logic lab=if_p}
+N -20 -700 -40 -700 {lab=lo_p}
+C {devices/lab_pin.sym} -40 -700 0 0 {name=l11 sig_type=std_logic lab=lo_p}
+N 20 -700 40 -700 {lab=vss}
+C {devices/lab_pin.sym} 40 -700 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -700 0 1 {name=MQ2[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 -730 220 -750 {lab=if_n}
+C {devices/lab_pin.sym} 220 -750 0 1 {name=l13 sig_type=std_logic lab=if_n}
+N 260 -700 280 -700 {lab=lo_n}
+C {devices/lab_pin.sym} 280 -700 0 1 {name=l14 sig_type=std_logic lab=lo_n}
+N 220 -700 200 -700 {lab=vss}
+C {devices/lab_pin.sym} 200 -700 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MQ3[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 420 -730 420 -750 {lab=if_n}
+C {devices/lab_pin.sym} 420 -750 0 1 {name=l16 sig_type=std_logic lab=if_n}
+N 380 -700 360 -700 {lab=lo_p}
+C {devices/lab_pin.sym} 360 -700 0 0 {name=l17 sig_type=std_logic lab=lo_p}
+N 420 -700 440 -700 {lab=vss}
+C {devices/lab_pin.sym} 440 -700 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -700 0 1 {name=MQ4[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 -730 620 -750 {lab=if_p}
+C {devices/lab_pin.sym} 620 -750 0 1 {name=l19 sig_type=std_logic lab=if_p}
+N 660 -700 680 -700 {lab=lo_n}
+C {devices/lab_pin.sym} 680 -700 0 1 {name=l20 sig_type=std_logic lab=lo_n}
+N 620 -700 600 -700 {lab=vss}
+C {devices/lab_pin.sym} 600 -700 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {units of 8 um for a common-centroid array} -240 -760 0 0 0.25 0.25 {}
+N 20 -670 20 -640 {lab=x_p}
+N 20 -640 120 -640 {lab=x_p}
+N 220 -670 220 -640 {lab=x_p}
+N 220 -640 120 -640 {lab=x_p}
+N 120 -640 120 -590 {lab=x_p}
+C {devices/lab_pin.sym} 220 -640 0 1 {name=l22 sig_type=std_logic lab=x_p}
+N 420 -670 420 -640 {lab=x_n}
+N 420 -640 520 -640 {lab=x_n}
+N 620 -670 620 -640 {lab=x_n}
+N 620 -640 520 -640 {lab=x_n}
+N 520 -640 520 -590 {lab=x_n}
+C {devices/lab_pin.sym} 620 -640 0 1 {name=l23 sig_type=std_logic lab=x_n}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MQD[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 920 -730 940 -730 {lab=vss}
+C {devices/lab_pin.sym} 940 -730 0 1 {name=l24 sig_type=std_logic lab=vss}
+N 880 -700 860 -700 {lab=vss}
+C {devices/lab_pin.sym} 860 -700 0 0 {name=l25 sig_type=std_logic lab=vss}
+N 920 -670 940 -670 {lab=vss}
+C {devices/lab_pin.sym} 940 -670 0 1 {name=l26 sig_type=std_logic lab=vss}
+N 920 -700 940 -700 {lab=vss}
+C {devices/lab_pin.sym} 940 -700 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {dummies at the array ends, tied off} 960 -710 0 0 0.25 0.25 {}
+T {rf pair} -260 -600 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -560 0 0 {name=MRFP W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MRFN W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 -560 140 -560 {lab=vss}
+C {devices/lab_pin.sym} 140 -560 0 1 {name=l28 sig_type=std_logic lab=vss}
+N 520 -560 500 -560 {lab=vss}
+C {devices/lab_pin.sym} 500 -560 0 0 {name=l29 sig_type=std_logic lab=vss}
+T {48 um in 3 um fingers, light load on lna_out} 140 -600 0 0 0.25 0.25 {}
+T {gate held at vb} 580 -600 0 0 0.25 0.25 {}
+N 80 -560 -40 -560 {lab=g_p}
+N -40 -560 -120 -560 {lab=g_p}
+C {devices/lab_pin.sym} -120 -560 0 0 {name=l30 sig_type=std_logic lab=g_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -530 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+N -120 -500 -120 -480 {lab=rf}
+C {devices/lab_pin.sym} -120 -480 0 1 {name=l31 sig_type=std_logic lab=rf}
+T {0.65 pF, ten times the pair gate} -300 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -40 -610 0 0 {name=RGP W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+N -40 -580 -40 -560 {lab=g_p}
+N -40 -640 -40 -660 {lab=vb}
+C {devices/lab_pin.sym} -40 -660 0 1 {name=l32 sig_type=std_logic lab=vb}
+N -60 -610 -80 -610 {lab=vss}
+C {devices/lab_pin.sym} -80 -610 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {10 kohm} -20 -650 0 0 0.25 0.25 {}
+N 560 -560 680 -560 {lab=g_n}
+N 680 -560 760 -560 {lab=g_n}
+C {devices/lab_pin.sym} 760 -560 0 1 {name=l34 sig_type=std_logic lab=g_n}
+C {sky130_fd_pr/res_high_po.sym} 680 -610 0 0 {name=RGN W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+N 680 -580 680 -560 {lab=g_n}
+N 680 -640 680 -660 {lab=vb}
+C {devices/lab_pin.sym} 680 -660 0 1 {name=l35 sig_type=std_logic lab=vb}
+N 660 -610 640 -610 {lab=vss}
+C {devices/lab_pin.sym} 640 -610 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -530 0 0 {name=CGN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 760 -500 760 -480 {lab=vss}
+C {devices/lab_pin.sym} 760 -480 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {1.8 pF, rf ground and 9 MHz bias filter} 800 -540 0 0 0.25 0.25 {}
+N 120 -530 120 -480 {lab=tail}
+N 120 -480 320 -480 {lab=tail}
+N 520 -530 520 -480 {lab=tail}
+N 520 -480 320 -480 {lab=tail}
+N 320 -480 320 -430 {lab=tail}
+C {devices/lab_pin.sym} 120 -480 0 0 {name=l38 sig_type=std_logic lab=tail}
+N 520 -480 600 -480 {lab=tail}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -450 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 600 -420 600 -400 {lab=vss}
+C {devices/lab_pin.sym} 600 -400 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {1.8 pF holds the tail at rf} 640 -460 0 0 0.25 0.25 {}
+T {tail mirror and bias} -260 -340 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MTAIL[11:0] W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 -370 320 -350 {lab=vss}
+C {devices/lab_pin.sym} 320 -350 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 320 -400 340 -400 {lab=vss}
+C {devices/lab_pin.sym} 340 -400 0 1 {name=l41 sig_type=std_logic lab=vss}
+N 280 -400 260 -400 {lab=ib}
+C {devices/lab_pin.sym} 260 -400 0 0 {name=l42 sig_type=std_logic lab=ib}
+T {twelve units of mref, 1.2 mA} 340 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -400 0 0 {name=MC W=9 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MREF W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -180 -430 -180 -460 {lab=ib}
+N -180 -460 -100 -460 {lab=ib}
+C {devices/lab_pin.sym} -100 -460 0 1 {name=l43 sig_type=std_logic lab=ib}
+N -180 -370 -180 -330 {lab=ref_d}
+N -180 -370 -140 -370 {lab=ref_d}
+C {devices/lab_pin.sym} -140 -370 0 1 {name=l44 sig_type=std_logic lab=ref_d}
+N -220 -300 -260 -300 {lab=ib}
+N -260 -300 -260 -460 {lab=ib}
+N -260 -460 -180 -460 {lab=ib}
+N -180 -400 -160 -400 {lab=vss}
+C {devices/lab_pin.sym} -160 -400 0 1 {name=l45 sig_type=std_logic lab=vss}
+N -180 -300 -160 -300 {lab=vss}
+C {devices/lab_pin.sym} -160 -300 0 1 {name=l46 sig_type=std_logic lab=vss}
+N -180 -270 -180 -250 {lab=vss}
+C {devices/lab_pin.sym} -180 -250 0 1 {name=l47 sig_type=std_logic lab=vss}
+N -220 -400 -240 -400 {lab=vb}
+C {devices/lab_pin.sym} -240 -400 0 0 {name=l48 sig_type=std_logic lab=vb}
+T {rf pair replica, 9 um of 3 um fingers} -160 -410 0 0 0.25 0.25 {}
+T {tail unit, its drain at the tail voltage} -160 -310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MD W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -480 -270 -480 -250 {lab=vss}
+C {devices/lab_pin.sym} -480 -250 0 1 {name=l49 sig_type=std_logic lab=vss}
+N -480 -300 -460 -300 {lab=vss}
+C {devices/lab_pin.sym} -460 -300 0 1 {name=l50 sig_type=std_logic lab=vss}
+N -520 -300 -520 -340 {lab=vt}
+N -520 -340 -480 -340 {lab=vt}
+N -480 -330 -480 -340 {lab=vt}
+C {devices/lab_pin.sym} -520 -340 0 0 {name=l51 sig_type=std_logic lab=vt}
+C {sky130_fd_pr/res_high_po.sym} -480 -400 0 0 {name=RX W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+N -480 -370 -480 -340 {lab=vt}
+N -500 -400 -520 -400 {lab=vss}
+C {devices/lab_pin.sym} -520 -400 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -480 -520 0 0 {name=RS W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+N -480 -430 -480 -460 {lab=vb}
+N -480 -460 -480 -490 {lab=vb}
+N -480 -460 -400 -460 {lab=vb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -430 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N -400 -400 -400 -380 {lab=vss}
+C {devices/lab_pin.sym} -400 -380 0 1 {name=l53 sig_type=std_logic lab=vss}
+N -400 -460 -360 -460 {lab=vb}
+C {devices/lab_pin.sym} -360 -460 0 1 {name=l54 sig_type=std_logic lab=vb}
+N -500 -520 -520 -520 {lab=vss}
+C {devices/lab_pin.sym} -520 -520 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {vb sits 0.6 of the way} -700 -410 0 0 0.25 0.25 {}
+T {from vt to the lo common mode} -700 -390 0 0 0.25 0.25 {}
+N -480 -550 -480 -580 {lab=locm}
+C {sky130_fd_pr/res_high_po.sym} -560 -650 0 0 {name=RAVP W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -650 0 0 {name=RAVN W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+N -560 -620 -560 -580 {lab=locm}
+N -560 -580 -480 -580 {lab=locm}
+N -400 -620 -400 -580 {lab=locm}
+N -400 -580 -480 -580 {lab=locm}
+N -400 -580 -320 -580 {lab=locm}
+C {devices/lab_pin.sym} -560 -580 0 0 {name=l56 sig_type=std_logic lab=locm}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -320 -550 0 0 {name=CCM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+N -320 -520 -320 -500 {lab=vss}
+C {devices/lab_pin.sym} -320 -500 0 1 {name=l57 sig_type=std_logic lab=vss}
+N -560 -680 -560 -700 {lab=lo_p}
+C {devices/lab_pin.sym} -560 -700 0 1 {name=l58 sig_type=std_logic lab=lo_p}
+N -400 -680 -400 -700 {lab=lo_n}
+C {devices/lab_pin.sym} -400 -700 0 1 {name=l59 sig_type=std_logic lab=lo_n}
+N -580 -650 -600 -650 {lab=vss}
+C {devices/lab_pin.sym} -600 -650 0 0 {name=l60 sig_type=std_logic lab=vss}
+N -420 -650 -440 -650 {lab=vss}
+C {devices/lab_pin.sym} -440 -650 0 0 {name=l61 sig_type=std_logic lab=vss}
+T {lo common mode, the quad gates} -700 -720 0 0 0.25 0.25 {}
+T {wire loads, estimated from the route} -260 -140 0 0 0.5 0.5 {}
+C {devices/capa.sym} -260 -40 0 0 {name=Cw1 m=1 value=20f}
+N -260 -70 -260 -90 {lab=rf}
+C {devices/lab_pin.sym} -260 -90 0 1 {name=l62 sig_type=std_logic lab=rf}
+N -260 -10 -260 10 {lab=vss}
+C {devices/lab_pin.sym} -260 10 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {lna_out route} -250 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} -60 -40 0 0 {name=Cw2 m=1 value=10f}
+N -60 -70 -60 -90 {lab=g_p}
+C {devices/lab_pin.sym} -60 -90 0 1 {name=l64 sig_type=std_logic lab=g_p}
+N -60 -10 -60 10 {lab=vss}
+C {devices/lab_pin.sym} -60 10 0 1 {name=l65 sig_type=std_logic lab=vss}
+T {gate stub} -50 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 140 -40 0 0 {name=Cw3 m=1 value=10f}
+N 140 -70 140 -90 {lab=x_p}
+C {devices/lab_pin.sym} 140 -90 0 1 {name=l66 sig_type=std_logic lab=x_p}
+N 140 -10 140 10 {lab=vss}
+C {devices/lab_pin.sym} 140 10 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {quad source strap} 150 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 340 -40 0 0 {name=Cw4 m=1 value=10f}
+N 340 -70 340 -90 {lab=x_n}
+C {devices/lab_pin.sym} 340 -90 0 1 {name=l68 sig_type=std_logic lab=x_n}
+N 340 -10 340 10 {lab=vss}
+C {devices/lab_pin.sym} 340 10 0 1 {name=l69 sig_type=std_logic lab=vss}
+T {quad source strap} 350 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 540 -40 0 0 {name=Cw5 m=1 value=10f}
+N 540 -70 540 -90 {lab=tail}
+C {devices/lab_pin.sym} 540 -90 0 1 {name=l70 sig_type=std_logic lab=tail}
+N 540 -10 540 10 {lab=vss}
+C {devices/lab_pin.sym} 540 10 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {tail strap} 550 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 740 -40 0 0 {name=Cw6 m=1 value=10f}
+N 740 -70 740 -90 {lab=lo_p}
+C {devices/lab_pin.sym} 740 -90 0 1 {name=l72 sig_type=std_logic lab=lo_p}
+N 740 -10 740 10 {lab=vss}
+C {devices/lab_pin.sym} 740 10 0 1 {name=l73 sig_type=std_logic lab=vss}
+T {gate strap, two quad devices} 750 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 940 -40 0 0 {name=Cw7 m=1 value=10f}
+N 940 -70 940 -90 {lab=lo_n}
+C {devices/lab_pin.sym} 940 -90 0 1 {name=l74 sig_type=std_logic lab=lo_n}
+N 940 -10 940 10 {lab=vss}
+C {devices/lab_pin.sym} 940 10 0 1 {name=l75 sig_type=std_logic lab=vss}
+T {gate strap, two quad devices} 950 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1140 -40 0 0 {name=Cw8 m=1 value=10f}
+N 1140 -70 1140 -90 {lab=if_p}
+C {devices/lab_pin.sym} 1140 -90 0 1 {name=l76 sig_type=std_logic lab=if_p}
+N 1140 -10 1140 10 {lab=vss}
+C {devices/lab_pin.sym} 1140 10 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {drain strap} 1150 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1340 -40 0 0 {name=Cw9 m=1 value=10f}
+N 1340 -70 1340 -90 {lab=if_n}
+C {devices/lab_pin.sym} 1340 -90 0 1 {name=l78 sig_type=std_logic lab=if_n}
+N 1340 -10 1340 10 {lab=vss}
+C {devices/lab_pin.sym} 1340 10 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {drain strap} 1350 10 0 0 0.2 0.2 {}

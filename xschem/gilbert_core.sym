@@ -19,21 +19,21 @@ T {vdd} -125 -54 0 0 0.2 0.2 {}
 B 5 -152.5 -32.5 -147.5 -27.5 {name=vss dir=inout}
 L 4 -150 -30 -130 -30 {}
 T {vss} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=rf dir=inout}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=rf dir=in}
 L 4 -150 -10 -130 -10 {}
 T {rf} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=lo_p dir=inout}
+B 5 -152.5 7.5 -147.5 12.5 {name=lo_p dir=in}
 L 4 -150 10 -130 10 {}
 T {lo_p} -125 6 0 0 0.2 0.2 {}
-B 5 -152.5 27.5 -147.5 32.5 {name=lo_n dir=inout}
+B 5 -152.5 27.5 -147.5 32.5 {name=lo_n dir=in}
 L 4 -150 30 -130 30 {}
 T {lo_n} -125 26 0 0 0.2 0.2 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=if_p dir=inout}
+B 5 147.5 -52.5 152.5 -47.5 {name=if_p dir=out}
 L 4 130 -50 150 -50 {}
 T {if_p} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=if_n dir=inout}
+B 5 147.5 -32.5 152.5 -27.5 {name=if_n dir=out}
 L 4 130 -30 150 -30 {}
 T {if_n} 125 -34 0 1 0.2 0.2 {}
-B 5 -152.5 47.5 -147.5 52.5 {name=ib dir=inout}
+B 5 -152.5 47.5 -147.5 52.5 {name=ib dir=in}
 L 4 -150 50 -130 50 {}
 T {ib} -125 46 0 0 0.2 0.2 {}
