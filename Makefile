@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-yield-spread signoff-record clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-yield-spread mixer-corners signoff-record clean
 
 all: netlists
 
@@ -66,6 +66,31 @@ trim-yield-spread: setup netlists
 	@mkdir -p runs
 	{ signoff sim signoff/plavro.toml trim_yield --samples 50 && \
 	  $(PYTHON) -m benches.yield_report build/signoff/plavro.sim.trim_yield/spec; } 2>&1 | tee runs/trim_yield.txt
+
+# the mixer block bench, the headroom transient and the chain at the locked corners and the
+# scratch ones, then mismatch, noise and linearity at tt
+MIXER_CORNERS := tt_027C_1v80 ss_027C_1v80 ff_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98 \
+	ff_085C_1v62 ss_rclow_085C_1v62 ff_rchigh_n40C_1v98
+
+mixer-corners: setup netlists
+	@mkdir -p runs
+	{ for corner in $(MIXER_CORNERS); do \
+		for bench in mixer mixer_headroom chain; do \
+			signoff sim benches/mixer_corners.toml $$bench --corner $$corner > /dev/null; \
+			echo "== $$bench $$corner"; \
+			grep -E '^[a-z_0-9]+ = ' build/signoff/mixer_corners.sim.$$bench/spec/$$bench/$$corner/run.log; \
+			cat build/signoff/mixer_corners.sim.$$bench/spec/$$bench/$$corner/post.log 2>/dev/null; \
+		done; done; \
+	  signoff sim benches/mixer_corners.toml mixer --samples 8 > /dev/null; \
+	  for run in build/signoff/mixer_corners.sim.mixer/spec/mixer/*_sample_*; do \
+		echo "== mixer $$(basename $$run)"; \
+		grep -E '^(conversion_gain_db|ib_mix_ua|if_offset_mv) = ' $$run/run.log; \
+	  done; \
+	  for bench in chain_noise iip3; do \
+		signoff sim benches/mixer_corners.toml $$bench --corner tt_027C_1v80 > /dev/null; \
+		echo "== $$bench tt_027C_1v80"; \
+		cat build/signoff/mixer_corners.sim.$$bench/spec/$$bench/tt_027C_1v80/post.log; \
+	  done; } 2>&1 | tee runs/mixer_corners.txt
 
 signoff-record: setup netlists
 	@mkdir -p runs

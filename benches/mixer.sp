@@ -28,7 +28,7 @@ xld vdd ld_mid coil l=3.8n
 rld ld_mid rf 58
 cld rf 0 150f
 
-* rf tone, about 10 mV at the rf pin
+* rf tone, about 12 mV at the rf pin
 vrf srf 0 sin(0 {arf} {flo + 100meg})
 rsrf srf srf_out 50
 crf srf_out rf 20p

@@ -22,7 +22,7 @@ N 400 -910 400 -930 {lab=vdd}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l3 sig_type=std_logic lab=vdd}
 N 380 -880 360 -880 {lab=vss}
 C {devices/lab_pin.sym} 360 -880 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {214 ohm, i r = 0.6 V, bandwidth 9 GHz on the quad gates} 160 -900 0 0 0.25 0.25 {}
+T {214 ohm, 0.6 V swing from 2.5 mA} 160 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -740 0 0 {name=M1 W=24 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -740 0 1 {name=M2 W=24 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 -850 120 -800 {lab=out_n}
