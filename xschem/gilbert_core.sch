@@ -115,7 +115,7 @@ T {10 kohm} -20 -650 0 0 0.25 0.25 {}
 N 560 -560 680 -560 {lab=g_n}
 N 680 -560 760 -560 {lab=g_n}
 C {devices/lab_pin.sym} 760 -560 0 1 {name=l34 sig_type=std_logic lab=g_n}
-C {sky130_fd_pr/res_high_po.sym} 680 -610 0 0 {name=RGN W=0.35 L=42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 680 -610 0 0 {name=RGN W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
 N 680 -580 680 -560 {lab=g_n}
 N 680 -640 680 -660 {lab=vb}
 C {devices/lab_pin.sym} 680 -660 0 1 {name=l35 sig_type=std_logic lab=vb}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 640 -610 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -530 0 0 {name=CGN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 760 -500 760 -480 {lab=vss}
 C {devices/lab_pin.sym} 760 -480 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {1.8 pF, rf ground, 40 kohm keeps its noise under 3 MHz} 800 -540 0 0 0.25 0.25 {}
+T {1.8 pF, rf ground and 9 MHz bias filter} 800 -540 0 0 0.25 0.25 {}
 N 120 -530 120 -480 {lab=tail}
 N 120 -480 320 -480 {lab=tail}
 N 520 -530 520 -480 {lab=tail}
