@@ -190,7 +190,7 @@ N -400 -460 -360 -460 {lab=vb}
 C {devices/lab_pin.sym} -360 -460 0 1 {name=l54 sig_type=std_logic lab=vb}
 N -500 -520 -520 -520 {lab=vss}
 C {devices/lab_pin.sym} -520 -520 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {vb sits three quarters of the way} -700 -410 0 0 0.25 0.25 {}
+T {vb sits four fifths of the way} -700 -410 0 0 0.25 0.25 {}
 T {from vt to the lo common mode} -700 -390 0 0 0.25 0.25 {}
 N -480 -550 -480 -580 {lab=locm}
 C {sky130_fd_pr/res_high_po.sym} -560 -650 0 0 {name=RAVP W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}

@@ -1,0 +1,194 @@
+Mixer and LO buffer
+===================
+
+gilbert_core is a double-balanced Gilbert cell. The RF pair MRFP and MRFN
+carries the tail current of a plain NMOS mirror, the switching quad MQ1 to MQ4
+steers it between the two IF loads, and the loads are res_high_po units to
+vdd. lna_out reaches the gate of MRFP through the 18 x 18 um MIM CC. The gate
+of MRFN is held at the same bias and decoupled to ground by CGN, so the pair
+is driven single-ended. lo_buffer is a resistively loaded CML pair whose
+outputs drive the quad gates DC-coupled, so its output common mode is the
+quad gate bias.
+
+The mixer and the LO buffer draw 4.04 mA together at tt_027C_1v80: 1.25 mA
+in the mixer tail and 2.80 mA in the LO buffer, of which 0.15 mA is its input
+bias divider.
+
+Ports
+-----
+
+gilbert_core:
+
+======  =========  ===================================================
+Port    Direction  Description
+======  =========  ===================================================
+vdd     inout      supply
+vss     inout      ground
+rf      input      lna_out, AC-coupled to MRFP
+lo_p    input      quad gates, from lo_buffer out_p
+lo_n    input      quad gates, from lo_buffer out_n
+if_p    output     IF output
+if_n    output     IF output
+ib      input      ib_mix from the bias cell, about 100 uA, constant-gm
+======  =========  ===================================================
+
+lo_buffer:
+
+======  =========  ===================================================
+Port    Direction  Description
+======  =========  ===================================================
+vdd     inout      supply
+vss     inout      ground
+in_p    input      LO input, 50 ohm to the input bias
+in_n    input      LO input, 50 ohm to the input bias
+out_p   output     quad gate drive
+out_n   output     quad gate drive
+ib      input      ib_lo from the bias cell, about 100 uA, IR-constant
+======  =========  ===================================================
+
+Conversion gain
+---------------
+
+With a fully switched quad the gain from lna_out to the differential IF is
+(2/pi) gm_rf |Z_IF|. MRFN has no signal at its gate and CT holds the tail at
+RF, so the whole difference current gm_rf v_rf comes from MRFP. Z_IF is one
+load in parallel with half the 10 kohm bench resistor and 2 pF.
+
+Each RF device runs at six times ib_mix. ib_mix is a constant-gm current, so
+gm_rf R_L is a ratio of two res_high_po values to first order, and the gain
+changes over process only through how well the RF pair follows the bias core
+and through the bench's IF load, which has no resistor corner. The simulated gain sits 2.3 dB under (2/pi) gm_rf |Z_IF| at every
+corner within 0.3 dB. The division of CC against the gate capacitance of
+MRFP and the finite slope of the LO at 3.9 GHz make up that loss, and both
+depend on ratios that do not move with the corner.
+
+The load sets the gain. It is two units of 6 um width a side, and the unit
+length is the one value to choose at integration, once the LNA gain is known.
+The table comes from the mixer bench with the units' length changed in the
+gilbert_core netlist, 4 GHz RF and 100 MHz IF, on the schematic
+(runs/mixer_loads.txt). The spread columns are ss and ff with their passives
+at 27 C and 1.8 V, against tt. The last column is the IF common mode below vdd
+at the 85 C, 1.62 V, low-resistance crossing.
+
+===========  ========  ==========  ========  ===========  ===========  ================
+Unit L (um)  R_L       Gain at tt  IF pole   ss spread    ff spread    IF CM below vdd
+===========  ========  ==========  ========  ===========  ===========  ================
+7            224 ohm   -2.12 dB    370 MHz   -0.27 dB     +0.31 dB     0.14 V
+9            278 ohm   -0.53 dB    302 MHz   -0.30 dB     +0.33 dB     0.18 V
+11.3         340 ohm   +0.88 dB    251 MHz   -0.35 dB     +0.36 dB     0.22 V
+13.5         400 ohm   +1.93 dB    218 MHz   -0.39 dB     +0.39 dB     0.26 V
+15           441 ohm   +2.53 dB    200 MHz   -0.42 dB     +0.41 dB     0.28 V
+===========  ========  ==========  ========  ===========  ===========  ================
+
+The drawn value is 11.3 um. The spread grows with R_L because the bench's
+10 kohm and 2 pF do not follow the resistor corner, so |Z_IF| moves less than
+R_L does.
+
+Bias of the tail and the RF pair
+--------------------------------
+
+The tail MTAIL is twelve unit devices of 32 um and 0.5 um against one unit,
+MREF, so the tail is 12 ib_mix. MREF does not work as a diode. Its drain is
+held by MC, a replica of the RF pair (9 um of 3 um fingers at the RF pair's
+current density) whose gate is the RF pair's gate bias vb. MREF therefore
+sits at the tail voltage, and the tail current in the mixer bench is 11.9 to
+12.1 times ib_mix at every corner and crossing.
+
+vb is taken from the quad gate common mode, not from ib_mix. RAVP and RAVN
+average lo_p and lo_n into locm, and RS and RX divide between locm and the
+drain of the diode MD:
+
+.. math::
+
+   v_b = v_{MD} + \frac{R_X}{R_S + R_X}\,(v_{locm} - v_{MD})
+
+The tail node is vb less the RF pair's Vgs, and the quad sources sit at the
+quad gate common mode less the quad's Vgs. Both follow the quad gate common
+mode and the threshold voltage together, which keeps the tail and the RF pair
+margins balanced at the slow corners. A level shift of ib_mix through a
+resistor is not used, because under a constant-gm current its drop moves with
+temperature by more than the window left between the tail and RF pair limits
+at 85 C and 1.62 V.
+
+RGP feeds vb to the driven gate through 10 kohm. RGN and CGN (1.8 pF) give
+MRFN an RF ground and filter the bias noise above 9 MHz, which the
+chain_noise estimate would otherwise count at the IF.
+
+LO buffer
+---------
+
+The CML pair M1 and M2 switches the tail MTAIL, 24 units of MREF, into
+214 ohm loads. ib_lo is set by a device voltage across a res_high_po
+resistor in the bias cell, so the swing 24 ib_lo R_L is a voltage times a
+resistor ratio. The output swings 0.27 to 0.30 V a side at 3.9 GHz and its
+common mode stays 0.26 to 0.29 V under vdd over every corner and crossing, so
+the quad switches alike everywhere. MREF has 5 kohm from gate to drain,
+which holds its drain near the tail voltage. Each input is AC-coupled through
+two 1.8 pF MIMs and terminated by four 200 ohm units to vbi, a divider near
+vdd - 0.4 V.
+
+Corners
+-------
+
+All figures below come from make mixer-corners (runs/mixer_corners.txt) on
+the schematic, with the mixer bench for the gain at 4 GHz RF, the headroom
+bench for the levels and the chain bench at code 8. The headroom bench runs
+the whole receiver at code 8 with a 4.9 GHz LO and a -40 dBm tone at 5.0 GHz,
+and reads the least values over the last LO cycle of a 6 ns run.
+
+=====================  ========  ==========  =========  =========  =========  =========  ========
+Corner                 Mixer     gm_rf R_L   Tail Vds   RF pair    IF CM      Quad gate  Chain
+                       gain                  min        Vds-Vdsat  below vdd  CM below   gain
+=====================  ========  ==========  =========  =========  =========  =========  ========
+tt_027C_1v80           0.88 dB   2.69        0.377 V    0.237 V    0.212 V    0.285 V    10.23 dB
+ss_027C_1v80           0.53 dB   2.64        0.359 V    0.233 V    0.202 V    0.289 V    8.20 dB
+ff_027C_1v80           1.24 dB   2.77        0.388 V    0.247 V    0.229 V    0.286 V    12.21 dB
+ss_085C_1v62           0.10 dB   2.57        0.262 V    0.167 V    0.220 V    0.280 V    7.15 dB
+ss_n40C_1v62           -0.46 dB  2.34        0.263 V    0.217 V    0.146 V    0.262 V    6.25 dB
+ff_n40C_1v98           1.23 dB   2.69        0.508 V    0.330 V    0.185 V    0.285 V    12.81 dB
+ff_085C_1v62           0.11 dB   2.50        0.294 V    0.191 V    0.222 V    0.271 V    10.23 dB
+ss_rclow_085C_1v62     -0.55 dB  2.30        0.240 V    0.142 V    0.219 V    0.282 V    9.39 dB
+ff_rchigh_n40C_1v98    0.12 dB   2.47        0.551 V    0.364 V    0.146 V    0.267 V    9.02 dB
+=====================  ========  ==========  =========  =========  =========  =========  ========
+
+The IF pole lies between 216 and 299 MHz and the LO buffer's bandwidth on
+the quad gates between 7.0 and 10.6 GHz. The chain gain includes the
+LNA as it stands, whose gain at code 8 is about 9 dB at tt_027C_1v80.
+
+Over process at 27 C and 1.8 V the gain stays within -0.35 and +0.36 dB of
+tt. From 27 C and 1.8 V to the corner's own supply and temperature it drifts
+by -0.43 dB at ss_085C_1v62, -0.99 dB at ss_n40C_1v62 and -0.01 dB at
+ff_n40C_1v98, and by -1.13 dB from ff at 27 C to ff_085C_1v62. Almost all of
+that drift is in gm_rf R_L, which the bias cell should hold. The core's unit
+runs near 50 uA/um, velocity saturated, while the RF pair runs near
+13 uA/um, so the RF pair's gm does not follow the core's when mobility and
+threshold move with temperature. At ss_n40C_1v62 ib_mix falls to 65 uA
+(87 uA at ss and 27 C) and gm_rf R_L loses 1.0 dB. At 85 C and 1.62 V it
+loses 0.22 dB at ss and 0.89 dB at ff. With gm_rf R_L held, what remains of
+the drift is within 0.25 dB.
+
+Mismatch and layout
+-------------------
+
+Each quad device is four unit instances (MQ1[3:0] to MQ4[3:0]) of 8 um in two
+4 um fingers, so the sixteen units can be interleaved in a common-centroid
+array. MQD[3:0] are dummies for the array ends, with every terminal tied to
+vss. Each load is two 6 um units (RLP[1:0], RLN[1:0]) for an ABBA row, with
+RLD[1:0] as end dummies tied to vdd. The tail units MTAIL[11:0] and MREF are
+separate instances of one unit.
+
+In eight fixed-seed mismatch samples of the mixer bench at tt_027C_1v80
+(runs/mixer_corners.txt), the IF offset from the quad, loads and RF pair lies
+between -1.85 and +1.19 mV. The gain over the same samples spreads from
+-2.40 to +1.86 dB, because ib_mix itself spreads from 63 to 123 uA under the
+bias core's mismatch.
+
+Noise and linearity
+-------------------
+
+The double-sideband noise figure estimate of the chain_noise bench is
+14.73 dB at tt_027C_1v80 with the LNA as it stands, and the chain IIP3 of the iip3
+bench is -1.3 dBm (runs/mixer_corners.txt, schematic). The estimate holds the
+quad in one switched state, so noise that a switching quad would move away
+from the IF still counts. The drain noise of MRFP and MRFN makes 59% of the
+IF noise in that estimate and the thermal noise of RGP another 24%.
