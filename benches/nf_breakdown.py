@@ -16,8 +16,9 @@ STEERED_UNITS = 15
 SOURCE_OHM = 50.0
 GROUPS = (
     ("m1", re.compile(r"^onoise\.m\.xlna\.xcore\.xm1\.m[^.]*$")),
-    ("fixed_slice", re.compile(r"^onoise\.m\.xlna\.xcore\.xmfix\[\d+\]\.m[^.]*$")),
-    ("steering", re.compile(r"^onoise\.m\.xlna\.xtrim\.xmo(n|ff)\d\[\d+\]\.m[^.]*$")),
+    ("fixed_slice", re.compile(r"^onoise\.m\.xlna\.xtrim\.xmfix\[\d+\]\.m[^.]*$")),
+    ("steering", re.compile(r"^onoise\.m\.xlna\.xtrim\.xmo(n|ff)\d(\[\d+\])?\.m[^.]*$")),
+    ("load_resistor", re.compile(r"^onoise_r\.xlna\.xcore\.xrl\[\d+\]\.r(body|head)$")),
     ("coils", re.compile(r"^onoise_r\.xlna\..*rloss$")),
     ("source", re.compile(r"^onoise_rsource$")),
 )
@@ -73,7 +74,7 @@ def main():
             nf = noise_figure_db(data["inoise_spectrum"][index], SOURCE_OHM)
             print(f"breakdown_{label}_nf_db = {nf:.3f}")
             shares = group_shares(names, rows[index])
-            for group in ("source", "m1", "fixed_slice", "steering", "coils", "other"):
+            for group in ("source", "m1", "fixed_slice", "steering", "load_resistor", "coils", "other"):
                 print(f"breakdown_{label}_{group}_share = {shares[group]:.4f}")
             if 0.0 < share < 1.0:
                 cascode = (shares["fixed_slice"] + shares["steering"]) * data["onoise_spectrum"][index] ** 2

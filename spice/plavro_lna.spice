@@ -1,10 +1,12 @@
 * lna with its input network, coils and gate bias return
 .subckt plavro_lna rf_in lna_out trim0 trim1 trim2 trim3 ib vdd vss
 xmatch rf_in gate vbias vss input_match
-xcore vdd vss ib gate source casc lna_out vbias lna_core
+xcore vdd vss ib gate source casc vbias load lna_core
 xtrim vdd vss trim0 trim1 trim2 trim3 casc lna_out trim_dac
-xls source vss coil l=0.65n
-xld vdd lna_out coil l=2.4n
+xls source vss coil l=0.32n
+
+* shunt-peaked load, ld in series with the rl array of lna_core
+xld load lna_out coil l=1.27n
 
 * l2 return, 12 x 1.8 pF
 xcb[0] vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1

@@ -139,13 +139,13 @@ def test_conversion_gain_of_a_missing_record_fails(tmp_path):
 
 SHOW_TABLE = """show_code 0000
  BSIM4v5: Berkeley Short Channel IGFET Model-4
-     device m.xlna.xcore.xmfix[0 m.xlna.xcore.xm1.msky130
-      model xlna.xcore.xmfix[0]:n xlna.xcore.xm1:nshort
+     device m.xlna.xtrim.xmfix[0 m.xlna.xcore.xm1.msky130
+      model xlna.xtrim.xmfix[0]:n xlna.xcore.xm1:nshort
          gm           0.002           0.05
      device m.xlna.xtrim.xmon3[7 m.xlna.xtrim.xmoff3[0
          gm           0.003           1e-12
 show_code 1000
-     device m.xlna.xcore.xmfix[0
+     device m.xlna.xtrim.xmfix[0
          gm           0.004
 """
 
@@ -175,4 +175,20 @@ def test_group_shares_add_up_and_name_their_groups():
     assert shares["source"] == pytest.approx(0.25)
     assert shares["m1"] == pytest.approx(0.25)
     assert shares["steering"] == pytest.approx(0.5)
+    assert shares["other"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_group_shares_count_the_load_resistor_apart_from_the_coils():
+    from benches.nf_breakdown import group_shares
+
+    names = ["onoise_spectrum", "onoise_rsource", "onoise_r.xlna.xcore.xrl[3].rbody",
+             "onoise_r.xlna.xcore.xrl[3].rhead", "onoise_r.xlna.xcore.xrl[3].rbody_thermal",
+             "onoise_r.xlna.xld.rloss", "onoise.m.xlna.xtrim.xmon0.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xlna.xtrim.xmfix[12].msky130_fd_pr__nfet_01v8"]
+    row = [2.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.5, np.sqrt(0.5)]
+    shares = group_shares(names, row)
+    assert shares["load_resistor"] == pytest.approx(0.5)
+    assert shares["coils"] == pytest.approx(0.0625)
+    assert shares["steering"] == pytest.approx(0.0625)
+    assert shares["fixed_slice"] == pytest.approx(0.125)
     assert shares["other"] == pytest.approx(0.0, abs=1e-12)
