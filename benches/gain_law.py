@@ -5,7 +5,7 @@ import numpy as np
 from benches.codes import CODES, code_file
 from plavro.ngspice import read_wrdata
 
-FIXED_UNITS = 30
+FIXED_UNITS = 29
 BANDS = {3e9: "3ghz", 4e9: "4ghz", 5e9: "5ghz"}
 
 

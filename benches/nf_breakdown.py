@@ -11,7 +11,7 @@ from plavro.ngspice import read_wrdata
 from plavro.noise import noise_figure_db, partition_noise_density
 
 CODES = (0, 8, 15)
-FIXED_UNITS = 30
+FIXED_UNITS = 29
 STEERED_UNITS = 15
 SOURCE_OHM = 50.0
 GROUPS = (

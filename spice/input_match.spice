@@ -1,15 +1,16 @@
-* third-order band-pass, 50 ohm, from a 0.1 dB chebyshev for 2.7 to 5.7 GHz
+* third-order band-pass, 50 ohm, from a 0.1 dB chebyshev for 2.7 to 5.7 GHz with its first two
+* resonators retuned for a flat gain into the shunt-peaked load
 * the third resonator is lg + ls with the gate capacitance of lna_core
 .subckt input_match rf_in gate vbias vss
 
-* series resonator, 2.06 nH and 0.87 pF
-xl1 rf_in n1 coil l=2.06n
-xc1 n1 shunt sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7 mf=1 m=1
+* series resonator, 1.89 nH and 1.14 pF
+xl1 rf_in n1 coil l=1.89n
+xc1 n1 shunt sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7 mf=1 m=1
 
-* shunt resonator, 0.96 nH and 1.67 pF, l2 returned to the gate bias
+* shunt resonator, 0.95 nH and 1.67 pF, l2 returned to the gate bias
 xc2 shunt vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 mf=1 m=1
-xl2 shunt vbias coil l=0.96n
+xl2 shunt vbias coil l=0.95n
 
 * gate coil, the third resonator's inductance less ls
-xlg shunt gate coil l=3.17n
+xlg shunt gate coil l=3.00n
 .ends input_match

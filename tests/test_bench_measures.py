@@ -68,10 +68,10 @@ def test_gain_law_figures_of_the_ideal_law():
     gains = 6.0 + law_db(np.arange(16))
     low, high, deviation, bottom, top = law_figures(gains)
     assert deviation == pytest.approx(0.0, abs=1e-12)
-    assert bottom == pytest.approx(20 * np.log10(30 / 38))
-    assert top == pytest.approx(20 * np.log10(45 / 38))
-    assert low == pytest.approx(20 * np.log10(45 / 44))
-    assert high == pytest.approx(20 * np.log10(31 / 30))
+    assert bottom == pytest.approx(20 * np.log10(29 / 37))
+    assert top == pytest.approx(20 * np.log10(44 / 37))
+    assert low == pytest.approx(20 * np.log10(44 / 43))
+    assert high == pytest.approx(20 * np.log10(30 / 29))
 
 
 def test_gain_law_sees_a_negative_step():

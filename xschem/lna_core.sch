@@ -100,7 +100,7 @@ N 1130 -100 1090 -100 {lab=vss}
 C {devices/lab_pin.sym} 1090 -100 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {5 kohm, isolates the replica from the L2 return} 1250 -108 0 0 0.25 0.25 {}
 T {load resistor} 700 60 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po.sym} 820 200 0 0 {name=RL[15:0]
+C {sky130_fd_pr/res_high_po.sym} 820 200 0 0 {name=RL[10:0]
 W=5.73
 L=1
 model=res_high_po
@@ -112,7 +112,7 @@ N 820 230 860 230 {lab=load}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l21 sig_type=std_logic lab=load}
 N 800 200 760 200 {lab=vss}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {16 in parallel, 8 ohm, 0.6 mA each} 920 192 0 0 0.25 0.25 {}
+T {11 in parallel, 11.8 ohm, 0.8 mA each} 920 192 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1150 200 0 0 {name=Cwl
 m=1
 value=10f

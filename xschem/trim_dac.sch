@@ -13,8 +13,8 @@ C {devices/ipin.sym} -500 -400 0 0 {name=p6 lab=trim3}
 C {devices/iopin.sym} -500 -360 0 0 {name=p7 lab=casc}
 C {devices/iopin.sym} -500 -320 0 0 {name=p8 lab=out}
 T {fixed slice} 0 -260 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -100 0 0 {name=Mfix[29:0]
-W=7
+C {sky130_fd_pr/nfet_01v8.sym} 120 -100 0 0 {name=Mfix[28:0]
+W=8
 L=0.15
 nf=2
 mult=1
@@ -30,7 +30,7 @@ N 140 -70 180 -70 {lab=casc}
 C {devices/lab_pin.sym} 180 -70 0 1 {name=l3 sig_type=std_logic lab=casc}
 N 140 -100 180 -100 {lab=vss}
 C {devices/lab_pin.sym} 180 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W0 = 30 units of 7 um, wide so that M1's drain stays above 0.65 V at ss cold} 220 -108 0 0 0.25 0.25 {}
+T {W0 = 29 units of 8 um, so that code 15 sits 1.5 dB above code 8; wide units hold M1's drain above 0.65 V at ss cold} 220 -108 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=Rfix
 W=0.69
 L=20
@@ -44,12 +44,12 @@ C {devices/lab_pin.sym} 540 -70 0 1 {name=l6 sig_type=std_logic lab=gfix}
 N 480 -100 440 -100 {lab=vss}
 C {devices/lab_pin.sym} 440 -100 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {10 kohm from the supply} 600 -108 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 120 0 0 {name=Cfix[1:0] model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 120 0 0 {name=Cfix[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 500 90 540 90 {lab=gfix}
 C {devices/lab_pin.sym} 540 90 0 1 {name=l8 sig_type=std_logic lab=gfix}
 N 500 150 540 150 {lab=vss}
 C {devices/lab_pin.sym} 540 150 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {3.1 pF, over 20 times the slice's gate} 600 112 0 0 0.25 0.25 {}
+T {3.6 pF, over 20 times the slice's gate} 600 112 0 0 0.25 0.25 {}
 T {bit 0, 1 unit} 1200 -260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPa0
 W=1
@@ -143,18 +143,18 @@ N 1720 190 1760 190 {lab=goff0}
 C {devices/lab_pin.sym} 1760 190 0 1 {name=l30 sig_type=std_logic lab=goff0}
 N 1700 160 1660 160 {lab=vss}
 C {devices/lab_pin.sym} 1660 160 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=Con0 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=Con0 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
 N 1900 -130 1940 -130 {lab=gon0}
 C {devices/lab_pin.sym} 1940 -130 0 1 {name=l32 sig_type=std_logic lab=gon0}
 N 1900 -70 1940 -70 {lab=vss}
 C {devices/lab_pin.sym} 1940 -70 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=Coff0 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=Coff0 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
 N 1900 130 1940 130 {lab=goff0}
 C {devices/lab_pin.sym} 1940 130 0 1 {name=l34 sig_type=std_logic lab=goff0}
 N 1900 190 1940 190 {lab=vss}
 C {devices/lab_pin.sym} 1940 190 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=Mon0
-W=7
+W=8
 L=0.15
 nf=2
 mult=1
@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 2160 190 0 1 {name=l42 sig_type=std_logic lab=casc}
 N 2120 160 2160 160 {lab=vss}
 C {devices/lab_pin.sym} 2160 160 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {inverters of minimum size, static drive} 1200 140 0 0 0.25 0.25 {}
-T {10 kohm into 100 fF a unit, over 10 times the unit's gate} 1720 260 0 0 0.25 0.25 {}
-T {on side to out, off side to vdd} 2100 260 0 0 0.25 0.25 {}
+T {10 kohm into 120 fF a unit, over 10 times the unit's gate} 1720 260 0 0 0.25 0.25 {}
+T {off side 7 um against 8 um on, because the on side's source admittance falls with the load} 2100 260 0 0 0.25 0.25 {}
 T {bit 1, 2 units} 2300 -260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -100 0 0 {name=MPa1
 W=1
@@ -283,18 +283,18 @@ N 2820 190 2860 190 {lab=goff1}
 C {devices/lab_pin.sym} 2860 190 0 1 {name=l64 sig_type=std_logic lab=goff1}
 N 2800 160 2760 160 {lab=vss}
 C {devices/lab_pin.sym} 2760 160 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -100 0 0 {name=Con1 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -100 0 0 {name=Con1 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
 N 3000 -130 3040 -130 {lab=gon1}
 C {devices/lab_pin.sym} 3040 -130 0 1 {name=l66 sig_type=std_logic lab=gon1}
 N 3000 -70 3040 -70 {lab=vss}
 C {devices/lab_pin.sym} 3040 -70 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 160 0 0 {name=Coff1 model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 160 0 0 {name=Coff1 model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
 N 3000 130 3040 130 {lab=goff1}
 C {devices/lab_pin.sym} 3040 130 0 1 {name=l68 sig_type=std_logic lab=goff1}
 N 3000 190 3040 190 {lab=vss}
 C {devices/lab_pin.sym} 3040 190 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -100 0 0 {name=Mon1[1:0]
-W=7
+W=8
 L=0.15
 nf=2
 mult=1
@@ -420,18 +420,18 @@ N 3920 190 3960 190 {lab=goff2}
 C {devices/lab_pin.sym} 3960 190 0 1 {name=l98 sig_type=std_logic lab=goff2}
 N 3900 160 3860 160 {lab=vss}
 C {devices/lab_pin.sym} 3860 160 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 -100 0 0 {name=Con2 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 -100 0 0 {name=Con2 model=cap_mim_m3_1 W=15.3 L=15.3 MF=1 spiceprefix=X}
 N 4100 -130 4140 -130 {lab=gon2}
 C {devices/lab_pin.sym} 4140 -130 0 1 {name=l100 sig_type=std_logic lab=gon2}
 N 4100 -70 4140 -70 {lab=vss}
 C {devices/lab_pin.sym} 4140 -70 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 160 0 0 {name=Coff2 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 160 0 0 {name=Coff2 model=cap_mim_m3_1 W=15.3 L=15.3 MF=1 spiceprefix=X}
 N 4100 130 4140 130 {lab=goff2}
 C {devices/lab_pin.sym} 4140 130 0 1 {name=l102 sig_type=std_logic lab=goff2}
 N 4100 190 4140 190 {lab=vss}
 C {devices/lab_pin.sym} 4140 190 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 -100 0 0 {name=Mon2[3:0]
-W=7
+W=8
 L=0.15
 nf=2
 mult=1
@@ -557,18 +557,18 @@ N 5020 190 5060 190 {lab=goff3}
 C {devices/lab_pin.sym} 5060 190 0 1 {name=l132 sig_type=std_logic lab=goff3}
 N 5000 160 4960 160 {lab=vss}
 C {devices/lab_pin.sym} 4960 160 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -100 0 0 {name=Con3 model=cap_mim_m3_1 W=20.0 L=20.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -100 0 0 {name=Con3 model=cap_mim_m3_1 W=21.75 L=21.75 MF=1 spiceprefix=X}
 N 5200 -130 5240 -130 {lab=gon3}
 C {devices/lab_pin.sym} 5240 -130 0 1 {name=l134 sig_type=std_logic lab=gon3}
 N 5200 -70 5240 -70 {lab=vss}
 C {devices/lab_pin.sym} 5240 -70 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 160 0 0 {name=Coff3 model=cap_mim_m3_1 W=20.0 L=20.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 160 0 0 {name=Coff3 model=cap_mim_m3_1 W=21.75 L=21.75 MF=1 spiceprefix=X}
 N 5200 130 5240 130 {lab=goff3}
 C {devices/lab_pin.sym} 5240 130 0 1 {name=l136 sig_type=std_logic lab=goff3}
 N 5200 190 5240 190 {lab=vss}
 C {devices/lab_pin.sym} 5240 190 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5400 -100 0 0 {name=Mon3[7:0]
-W=7
+W=8
 L=0.15
 nf=2
 mult=1
