@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 2160 -70 0 1 {name=l38 sig_type=std_logic lab=casc}
 N 2120 -100 2160 -100 {lab=vss}
 C {devices/lab_pin.sym} 2160 -100 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=Moff0
-W=7
+W=7.1
 L=0.15
 nf=2
 mult=1
@@ -189,7 +189,7 @@ N 2120 160 2160 160 {lab=vss}
 C {devices/lab_pin.sym} 2160 160 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {inverters of minimum size, static drive} 1200 140 0 0 0.25 0.25 {}
 T {10 kohm into 120 fF a unit, over 10 times the unit's gate} 1720 260 0 0 0.25 0.25 {}
-T {off side 7 um against 8 um on, because the on side's source admittance falls with the load} 2100 260 0 0 0.25 0.25 {}
+T {off side 7.1 um against 8 um on, because the load lowers the on side's source admittance} 2100 260 0 0 0.25 0.25 {}
 T {bit 1, 2 units} 2300 -260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -100 0 0 {name=MPa1
 W=1
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 3260 -70 0 1 {name=l72 sig_type=std_logic lab=casc}
 N 3220 -100 3260 -100 {lab=vss}
 C {devices/lab_pin.sym} 3260 -100 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 160 0 0 {name=Moff1[1:0]
-W=7
+W=7.1
 L=0.15
 nf=2
 mult=1
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 4360 -70 0 1 {name=l106 sig_type=std_logic lab=casc}
 N 4320 -100 4360 -100 {lab=vss}
 C {devices/lab_pin.sym} 4360 -100 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 160 0 0 {name=Moff2[3:0]
-W=7
+W=7.1
 L=0.15
 nf=2
 mult=1
@@ -585,7 +585,7 @@ C {devices/lab_pin.sym} 5460 -70 0 1 {name=l140 sig_type=std_logic lab=casc}
 N 5420 -100 5460 -100 {lab=vss}
 C {devices/lab_pin.sym} 5460 -100 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5400 160 0 0 {name=Moff3[7:0]
-W=7
+W=7.1
 L=0.15
 nf=2
 mult=1
