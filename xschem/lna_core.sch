@@ -4,60 +4,123 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=ib}
-C {iopin.sym} -400 -310 0 0 {name=p4 lab=gate}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=source}
-C {iopin.sym} -400 -250 0 0 {name=p6 lab=casc}
-C {iopin.sym} -400 -220 0 0 {name=p7 lab=out}
-C {iopin.sym} -400 -190 0 0 {name=p8 lab=vbias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=180 L=0.15 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=casc}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=source}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {4.5 mA at 25 uA/um for gm near 50 mS, 4 um fingers as the replica} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 0 0 0 {name=Cp model=cap_mim_m3_1 W=16.6 L=16.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} -150 -30 0 0 {name=l5 lab=gate}
-C {lab_pin.sym} -150 30 0 0 {name=l6 lab=source}
-T {brings the gate to the last resonator's 0.69 pF with Cgd counted} -330 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mfix[29:0] W=3 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=out}
-C {lab_pin.sym} -20 -200 0 0 {name=l8 lab=gfix}
-C {lab_pin.sym} 20 -170 0 1 {name=l9 lab=casc}
-C {lab_pin.sym} 20 -200 0 1 {name=l10 lab=vss}
-T {W0 = 30 units of 3 um, alpha 0.67 to 1, 33 uA/um for low partition gm} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -300 0 0 {name=Rfix W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -200 -330 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} -200 -270 0 0 {name=l12 lab=gfix}
-C {lab_pin.sym} -220 -300 0 0 {name=l13 lab=vss}
-T {10 k, gate pole far below the band} -330 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -150 0 0 {name=Cfix model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} -120 -180 0 0 {name=l14 lab=gfix}
-C {lab_pin.sym} -120 -120 0 0 {name=l15 lab=vss}
-T {1.8 pF, over 10 times the slice's gate} -300 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mrep W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l16 lab=ib}
-C {lab_pin.sym} 380 0 0 0 {name=l17 lab=ib}
-C {lab_pin.sym} 420 30 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l19 lab=vss}
-T {one finger of M1, 1:45 at 100 uA} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=Rb W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -130 0 0 {name=l20 lab=ib}
-C {lab_pin.sym} 600 -70 0 0 {name=l21 lab=vbias}
-C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=vss}
-T {5 k, isolates the replica from the L2 return} 640 -110 0 0 0.2 0.2 {}
-C {capa.sym} 200 100 0 0 {name=Cwg value=10f}
-C {lab_pin.sym} 200 70 0 0 {name=l23 lab=gate}
-C {lab_pin.sym} 200 130 0 0 {name=l24 lab=vss}
-C {capa.sym} 260 100 0 0 {name=Cws value=8f}
-C {lab_pin.sym} 260 70 0 0 {name=l25 lab=source}
-C {lab_pin.sym} 260 130 0 0 {name=l26 lab=vss}
-C {capa.sym} 320 100 0 0 {name=Cwc value=15f}
-C {lab_pin.sym} 320 70 0 0 {name=l27 lab=casc}
-C {lab_pin.sym} 320 130 0 0 {name=l28 lab=vss}
-C {capa.sym} 380 100 0 0 {name=Cwo value=20f}
-C {lab_pin.sym} 380 70 0 0 {name=l29 lab=out}
-C {lab_pin.sym} 380 130 0 0 {name=l30 lab=vss}
-T {estimated wire loads from a 60 um by 40 um core} 200 160 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -500 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -500 -560 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -500 -520 0 0 {name=p3 lab=ib}
+C {devices/ipin.sym} -500 -480 0 0 {name=p4 lab=gate}
+C {devices/iopin.sym} -500 -440 0 0 {name=p5 lab=source}
+C {devices/opin.sym} -500 -400 0 0 {name=p6 lab=casc}
+C {devices/opin.sym} -500 -360 0 0 {name=p7 lab=vbias}
+C {devices/iopin.sym} -500 -320 0 0 {name=p8 lab=load}
+T {input device} 0 -300 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -100 0 0 {name=M1
+W=360
+L=0.15
+nf=90
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 140 -130 180 -130 {lab=casc}
+C {devices/lab_pin.sym} 180 -130 0 1 {name=l1 sig_type=std_logic lab=casc}
+N 100 -100 60 -100 {lab=gate}
+C {devices/lab_pin.sym} 60 -100 0 0 {name=l2 sig_type=std_logic lab=gate}
+N 140 -70 180 -70 {lab=source}
+C {devices/lab_pin.sym} 180 -70 0 1 {name=l3 sig_type=std_logic lab=source}
+N 140 -100 180 -100 {lab=vss}
+C {devices/lab_pin.sym} 180 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {90 fingers of 4 um at 9 mA, gm near 90 mS} 220 -108 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -100 0 0 {name=Cp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+N 1020 -130 1060 -130 {lab=gate}
+C {devices/lab_pin.sym} 1060 -130 0 1 {name=l5 sig_type=std_logic lab=gate}
+N 1020 -70 1060 -70 {lab=source}
+C {devices/lab_pin.sym} 1060 -70 0 1 {name=l6 sig_type=std_logic lab=source}
+T {0.1 pF, tops the gate capacitance up to the network's C3} 1120 -108 0 0 0.25 0.25 {}
+T {bias replica} 1900 -300 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -100 0 0 {name=Mrep
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2040 -130 2080 -130 {lab=ib}
+C {devices/lab_pin.sym} 2080 -130 0 1 {name=l7 sig_type=std_logic lab=ib}
+N 2000 -100 1960 -100 {lab=ib}
+C {devices/lab_pin.sym} 1960 -100 0 0 {name=l8 sig_type=std_logic lab=ib}
+N 2040 -70 2080 -70 {lab=vss}
+C {devices/lab_pin.sym} 2080 -70 0 1 {name=l9 sig_type=std_logic lab=vss}
+N 2040 -100 2080 -100 {lab=vss}
+C {devices/lab_pin.sym} 2080 -100 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {one finger of M1, 1:90 on ib} 2120 -108 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2920 -100 0 0 {name=Rb
+W=0.69
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2920 -130 2960 -130 {lab=ib}
+C {devices/lab_pin.sym} 2960 -130 0 1 {name=l11 sig_type=std_logic lab=ib}
+N 2920 -70 2960 -70 {lab=vbias}
+C {devices/lab_pin.sym} 2960 -70 0 1 {name=l12 sig_type=std_logic lab=vbias}
+N 2900 -100 2860 -100 {lab=vss}
+C {devices/lab_pin.sym} 2860 -100 0 0 {name=l13 sig_type=std_logic lab=vss}
+T {5 kohm, isolates the replica from the L2 return} 3020 -108 0 0 0.25 0.25 {}
+T {load resistor} 0 200 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po.sym} 120 400 0 0 {name=RL[10:0]
+W=5.73
+L=1
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 120 370 160 370 {lab=vdd}
+C {devices/lab_pin.sym} 160 370 0 1 {name=l14 sig_type=std_logic lab=vdd}
+N 120 430 160 430 {lab=load}
+C {devices/lab_pin.sym} 160 430 0 1 {name=l15 sig_type=std_logic lab=load}
+N 100 400 60 400 {lab=vss}
+C {devices/lab_pin.sym} 60 400 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {11 in parallel, 11.8 ohm, 0.8 mA each} 220 392 0 0 0.25 0.25 {}
+T {estimated wire loads} 1900 200 0 0 0.5 0.5 {}
+C {devices/capa.sym} 2020 400 0 0 {name=Cwg
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+N 2020 370 2060 370 {lab=gate}
+C {devices/lab_pin.sym} 2060 370 0 1 {name=l17 sig_type=std_logic lab=gate}
+N 2020 430 2060 430 {lab=vss}
+C {devices/lab_pin.sym} 2060 430 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {gate route from the Lg pad} 2120 392 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2920 400 0 0 {name=Cws
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+N 2920 370 2960 370 {lab=source}
+C {devices/lab_pin.sym} 2960 370 0 1 {name=l19 sig_type=std_logic lab=source}
+N 2920 430 2960 430 {lab=vss}
+C {devices/lab_pin.sym} 2960 430 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {source strap to the Ls pad} 3020 392 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2020 700 0 0 {name=Cwc
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+N 2020 670 2060 670 {lab=casc}
+C {devices/lab_pin.sym} 2060 670 0 1 {name=l21 sig_type=std_logic lab=casc}
+N 2020 730 2060 730 {lab=vss}
+C {devices/lab_pin.sym} 2060 730 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {drain strap to the cascode array} 2120 692 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2920 700 0 0 {name=Cwl
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+N 2920 670 2960 670 {lab=load}
+C {devices/lab_pin.sym} 2960 670 0 1 {name=l23 sig_type=std_logic lab=load}
+N 2920 730 2960 730 {lab=vss}
+C {devices/lab_pin.sym} 2960 730 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {route to the Ld pad} 3020 692 0 0 0.25 0.25 {}
