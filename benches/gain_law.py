@@ -3,6 +3,7 @@ import sys
 import numpy as np
 
 from benches.codes import CODES, code_file
+from plavro.errors import MeasurementError
 from plavro.ngspice import read_wrdata
 
 FIXED_UNITS = 29
@@ -31,17 +32,31 @@ def law_figures(gains):
     return steps.min(), steps.max(), np.abs(deviation).max(), relative[0], relative[-1]
 
 
+def worst_over_bands(figures):
+    """Least step, largest step and largest deviation over the bands' law_figures."""
+    if not figures:
+        raise MeasurementError("no bands to compare")
+    return (min(figure[0] for figure in figures), max(figure[1] for figure in figures),
+            max(figure[2] for figure in figures))
+
+
 def main():
     table = gain_table()
+    figures = []
     for frequency, label in BANDS.items():
         gains = [table[code][frequency] for code in CODES]
         low, high, deviation, bottom, top = law_figures(gains)
+        figures.append((low, high, deviation))
         print(f"gain_law_{label}_code8_db = {gains[8]:.4f}")
         print(f"gain_law_{label}_min_step_db = {low:.4f}")
         print(f"gain_law_{label}_max_step_db = {high:.4f}")
         print(f"gain_law_{label}_max_deviation_db = {deviation:.4f}")
         print(f"gain_law_{label}_range_low_db = {bottom:.4f}")
         print(f"gain_law_{label}_range_high_db = {top:.4f}")
+    low, high, deviation = worst_over_bands(figures)
+    print(f"gain_law_min_step_db = {low:.4f}")
+    print(f"gain_law_max_step_db = {high:.4f}")
+    print(f"gain_law_max_deviation_db = {deviation:.4f}")
 
 
 if __name__ == "__main__":

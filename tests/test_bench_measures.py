@@ -216,3 +216,18 @@ def test_group_shares_count_the_load_resistor_apart_from_the_coils():
     assert shares["steering"] == pytest.approx(0.0625)
     assert shares["fixed_slice"] == pytest.approx(0.125)
     assert shares["other"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_worst_over_bands_in_both_orders():
+    from benches.gain_law import worst_over_bands
+    first, second = (0.21, 0.28, 0.05), (0.19, 0.31, 0.12)
+    assert worst_over_bands([first, second]) == (0.19, 0.31, 0.12)
+    assert worst_over_bands([second, first]) == (0.19, 0.31, 0.12)
+    # a negative step is the least step
+    assert worst_over_bands([first, (-0.02, 0.25, 0.3)])[0] == -0.02
+
+
+def test_worst_over_no_bands_fails():
+    from benches.gain_law import worst_over_bands
+    with pytest.raises(MeasurementError):
+        worst_over_bands([])
