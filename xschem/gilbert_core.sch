@@ -13,23 +13,23 @@ C {devices/opin.sym} -1400 -760 0 0 {name=p6 lab=if_p}
 C {devices/opin.sym} -1400 -720 0 0 {name=p7 lab=if_n}
 C {devices/ipin.sym} -1400 -680 0 0 {name=p8 lab=ib}
 T {if loads} -260 -1080 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -940 0 0 {name=RLP[1:0] W=6 L=11.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 20 -940 0 0 {name=RLP[1:0] L=10.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 20 -970 20 -990 {lab=vdd}
 C {devices/lab_pin.sym} 20 -990 0 1 {name=l1 sig_type=std_logic lab=vdd}
 N 20 -910 20 -890 {lab=if_p}
 C {devices/lab_pin.sym} 20 -890 0 1 {name=l2 sig_type=std_logic lab=if_p}
 N 0 -940 -20 -940 {lab=vss}
 C {devices/lab_pin.sym} -20 -940 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 620 -940 0 0 {name=RLN[1:0] W=6 L=11.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 620 -940 0 0 {name=RLN[1:0] L=10.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 620 -970 620 -990 {lab=vdd}
 C {devices/lab_pin.sym} 620 -990 0 1 {name=l4 sig_type=std_logic lab=vdd}
 N 620 -910 620 -890 {lab=if_n}
 C {devices/lab_pin.sym} 620 -890 0 1 {name=l5 sig_type=std_logic lab=if_n}
 N 600 -940 580 -940 {lab=vss}
 C {devices/lab_pin.sym} 580 -940 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {two 6 um units a side, their value sets the gain} 60 -960 0 0 0.25 0.25 {}
+T {two 5.73 um units a side, their length sets the gain} 60 -960 0 0 0.25 0.25 {}
 T {same as rlp} 660 -960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -200 -940 0 0 {name=RLD[1:0] W=6 L=11.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} -200 -940 0 0 {name=RLD[1:0] L=10.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 N -200 -970 -200 -990 {lab=vdd}
 C {devices/lab_pin.sym} -200 -990 0 1 {name=l7 sig_type=std_logic lab=vdd}
 N -200 -910 -200 -890 {lab=vdd}
@@ -38,28 +38,28 @@ N -220 -940 -240 -940 {lab=vss}
 C {devices/lab_pin.sym} -240 -940 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {array end dummies} -160 -960 0 0 0.25 0.25 {}
 T {switching quad} -260 -800 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MQ1[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MQ1[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -730 20 -750 {lab=if_p}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l10 sig_type=std_logic lab=if_p}
 N -20 -700 -40 -700 {lab=lo_p}
 C {devices/lab_pin.sym} -40 -700 0 0 {name=l11 sig_type=std_logic lab=lo_p}
 N 20 -700 40 -700 {lab=vss}
 C {devices/lab_pin.sym} 40 -700 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -700 0 1 {name=MQ2[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -700 0 1 {name=MQ2[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 220 -730 220 -750 {lab=if_n}
 C {devices/lab_pin.sym} 220 -750 0 1 {name=l13 sig_type=std_logic lab=if_n}
 N 260 -700 280 -700 {lab=lo_n}
 C {devices/lab_pin.sym} 280 -700 0 1 {name=l14 sig_type=std_logic lab=lo_n}
 N 220 -700 200 -700 {lab=vss}
 C {devices/lab_pin.sym} 200 -700 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MQ3[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MQ3[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -730 420 -750 {lab=if_n}
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l16 sig_type=std_logic lab=if_n}
 N 380 -700 360 -700 {lab=lo_p}
 C {devices/lab_pin.sym} 360 -700 0 0 {name=l17 sig_type=std_logic lab=lo_p}
 N 420 -700 440 -700 {lab=vss}
 C {devices/lab_pin.sym} 440 -700 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -700 0 1 {name=MQ4[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -700 0 1 {name=MQ4[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 620 -730 620 -750 {lab=if_p}
 C {devices/lab_pin.sym} 620 -750 0 1 {name=l19 sig_type=std_logic lab=if_p}
 N 660 -700 680 -700 {lab=lo_n}
@@ -79,7 +79,7 @@ N 620 -670 620 -640 {lab=x_n}
 N 620 -640 520 -640 {lab=x_n}
 N 520 -640 520 -590 {lab=x_n}
 C {devices/lab_pin.sym} 620 -640 0 1 {name=l23 sig_type=std_logic lab=x_n}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MQD[3:0] W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MQD[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 920 -730 940 -730 {lab=vss}
 C {devices/lab_pin.sym} 940 -730 0 1 {name=l24 sig_type=std_logic lab=vss}
 N 880 -700 860 -700 {lab=vss}
@@ -89,9 +89,10 @@ C {devices/lab_pin.sym} 940 -670 0 1 {name=l26 sig_type=std_logic lab=vss}
 N 920 -700 940 -700 {lab=vss}
 C {devices/lab_pin.sym} 940 -700 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {dummies at the array ends, tied off} 960 -710 0 0 0.25 0.25 {}
+T {the 0.15 um devices are drawn as separate fingers, so ad and as share no diffusion} 960 -780 0 0 0.25 0.25 {}
 T {rf pair} -260 -600 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -560 0 0 {name=MRFP W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MRFN W=48 L=0.15 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -560 0 0 {name=MRFP W=48 L=0.15 nf=16 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MRFN W=48 L=0.15 nf=16 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 -560 140 -560 {lab=vss}
 C {devices/lab_pin.sym} 140 -560 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 520 -560 500 -560 {lab=vss}
@@ -105,7 +106,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -530 0 0 {name=CC model=cap_mim_m3_1 W=18
 N -120 -500 -120 -480 {lab=rf}
 C {devices/lab_pin.sym} -120 -480 0 1 {name=l31 sig_type=std_logic lab=rf}
 T {0.65 pF, ten times the pair gate} -300 -470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -40 -610 0 0 {name=RGP W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -40 -610 0 0 {name=RGP L=9.42 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -40 -580 -40 -560 {lab=g_p}
 N -40 -640 -40 -660 {lab=vb}
 C {devices/lab_pin.sym} -40 -660 0 1 {name=l32 sig_type=std_logic lab=vb}
@@ -115,7 +116,7 @@ T {10 kohm} -20 -650 0 0 0.25 0.25 {}
 N 560 -560 680 -560 {lab=g_n}
 N 680 -560 760 -560 {lab=g_n}
 C {devices/lab_pin.sym} 760 -560 0 1 {name=l34 sig_type=std_logic lab=g_n}
-C {sky130_fd_pr/res_high_po.sym} 680 -610 0 0 {name=RGN W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 -610 0 0 {name=RGN L=9.42 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 680 -580 680 -560 {lab=g_n}
 N 680 -640 680 -660 {lab=vb}
 C {devices/lab_pin.sym} 680 -660 0 1 {name=l35 sig_type=std_logic lab=vb}
@@ -137,7 +138,7 @@ N 600 -420 600 -400 {lab=vss}
 C {devices/lab_pin.sym} 600 -400 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {1.8 pF holds the tail at rf} 640 -460 0 0 0.25 0.25 {}
 T {tail mirror and bias} -260 -340 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MTAIL[11:0] W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MTAIL[11:0] W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 320 -370 320 -350 {lab=vss}
 C {devices/lab_pin.sym} 320 -350 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 320 -400 340 -400 {lab=vss}
@@ -145,8 +146,8 @@ C {devices/lab_pin.sym} 340 -400 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 280 -400 260 -400 {lab=ib}
 C {devices/lab_pin.sym} 260 -400 0 0 {name=l42 sig_type=std_logic lab=ib}
 T {twelve units of mref, 1.2 mA} 340 -410 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -400 0 0 {name=MC W=9 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MREF W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -400 0 0 {name=MC W=9 L=0.15 nf=3 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MREF W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -180 -430 -180 -460 {lab=ib}
 N -180 -460 -100 -460 {lab=ib}
 C {devices/lab_pin.sym} -100 -460 0 1 {name=l43 sig_type=std_logic lab=ib}
@@ -166,7 +167,7 @@ N -220 -400 -240 -400 {lab=vb}
 C {devices/lab_pin.sym} -240 -400 0 0 {name=l48 sig_type=std_logic lab=vb}
 T {rf pair replica, 9 um of 3 um fingers} -160 -410 0 0 0.25 0.25 {}
 T {tail unit, its drain at the tail voltage} -160 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MD W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MD W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -480 -270 -480 -250 {lab=vss}
 C {devices/lab_pin.sym} -480 -250 0 1 {name=l49 sig_type=std_logic lab=vss}
 N -480 -300 -460 -300 {lab=vss}
@@ -175,11 +176,11 @@ N -520 -300 -520 -340 {lab=vt}
 N -520 -340 -480 -340 {lab=vt}
 N -480 -330 -480 -340 {lab=vt}
 C {devices/lab_pin.sym} -520 -340 0 0 {name=l51 sig_type=std_logic lab=vt}
-C {sky130_fd_pr/res_high_po.sym} -480 -400 0 0 {name=RX W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -480 -400 0 0 {name=RX L=26.52 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -480 -370 -480 -340 {lab=vt}
 N -500 -400 -520 -400 {lab=vss}
 C {devices/lab_pin.sym} -520 -400 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -480 -520 0 0 {name=RS W=0.35 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -480 -520 0 0 {name=RS L=6.78 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -480 -430 -480 -460 {lab=vb}
 N -480 -460 -480 -490 {lab=vb}
 N -480 -460 -400 -460 {lab=vb}
@@ -193,8 +194,8 @@ C {devices/lab_pin.sym} -520 -520 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {vb sits four fifths of the way} -700 -410 0 0 0.25 0.25 {}
 T {from vt to the lo common mode} -700 -390 0 0 0.25 0.25 {}
 N -480 -550 -480 -580 {lab=locm}
-C {sky130_fd_pr/res_high_po.sym} -560 -650 0 0 {name=RAVP W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} -400 -650 0 0 {name=RAVN W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -560 -650 0 0 {name=RAVP L=8.98 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -400 -650 0 0 {name=RAVN L=8.98 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -560 -620 -560 -580 {lab=locm}
 N -560 -580 -480 -580 {lab=locm}
 N -400 -620 -400 -580 {lab=locm}
@@ -213,58 +214,3 @@ C {devices/lab_pin.sym} -600 -650 0 0 {name=l60 sig_type=std_logic lab=vss}
 N -420 -650 -440 -650 {lab=vss}
 C {devices/lab_pin.sym} -440 -650 0 0 {name=l61 sig_type=std_logic lab=vss}
 T {lo common mode, the quad gates} -700 -720 0 0 0.25 0.25 {}
-T {wire loads, estimated from the route} -260 -140 0 0 0.5 0.5 {}
-C {devices/capa.sym} -260 -40 0 0 {name=Cw1 m=1 value=20f}
-N -260 -70 -260 -90 {lab=rf}
-C {devices/lab_pin.sym} -260 -90 0 1 {name=l62 sig_type=std_logic lab=rf}
-N -260 -10 -260 10 {lab=vss}
-C {devices/lab_pin.sym} -260 10 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {lna_out route} -250 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} -60 -40 0 0 {name=Cw2 m=1 value=10f}
-N -60 -70 -60 -90 {lab=g_p}
-C {devices/lab_pin.sym} -60 -90 0 1 {name=l64 sig_type=std_logic lab=g_p}
-N -60 -10 -60 10 {lab=vss}
-C {devices/lab_pin.sym} -60 10 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {gate stub} -50 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 140 -40 0 0 {name=Cw3 m=1 value=10f}
-N 140 -70 140 -90 {lab=x_p}
-C {devices/lab_pin.sym} 140 -90 0 1 {name=l66 sig_type=std_logic lab=x_p}
-N 140 -10 140 10 {lab=vss}
-C {devices/lab_pin.sym} 140 10 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {quad source strap} 150 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 340 -40 0 0 {name=Cw4 m=1 value=10f}
-N 340 -70 340 -90 {lab=x_n}
-C {devices/lab_pin.sym} 340 -90 0 1 {name=l68 sig_type=std_logic lab=x_n}
-N 340 -10 340 10 {lab=vss}
-C {devices/lab_pin.sym} 340 10 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {quad source strap} 350 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 540 -40 0 0 {name=Cw5 m=1 value=10f}
-N 540 -70 540 -90 {lab=tail}
-C {devices/lab_pin.sym} 540 -90 0 1 {name=l70 sig_type=std_logic lab=tail}
-N 540 -10 540 10 {lab=vss}
-C {devices/lab_pin.sym} 540 10 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {tail strap} 550 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 -40 0 0 {name=Cw6 m=1 value=10f}
-N 740 -70 740 -90 {lab=lo_p}
-C {devices/lab_pin.sym} 740 -90 0 1 {name=l72 sig_type=std_logic lab=lo_p}
-N 740 -10 740 10 {lab=vss}
-C {devices/lab_pin.sym} 740 10 0 1 {name=l73 sig_type=std_logic lab=vss}
-T {gate strap, two quad devices} 750 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 940 -40 0 0 {name=Cw7 m=1 value=10f}
-N 940 -70 940 -90 {lab=lo_n}
-C {devices/lab_pin.sym} 940 -90 0 1 {name=l74 sig_type=std_logic lab=lo_n}
-N 940 -10 940 10 {lab=vss}
-C {devices/lab_pin.sym} 940 10 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {gate strap, two quad devices} 950 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 -40 0 0 {name=Cw8 m=1 value=10f}
-N 1140 -70 1140 -90 {lab=if_p}
-C {devices/lab_pin.sym} 1140 -90 0 1 {name=l76 sig_type=std_logic lab=if_p}
-N 1140 -10 1140 10 {lab=vss}
-C {devices/lab_pin.sym} 1140 10 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {drain strap} 1150 10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1340 -40 0 0 {name=Cw9 m=1 value=10f}
-N 1340 -70 1340 -90 {lab=if_n}
-C {devices/lab_pin.sym} 1340 -90 0 1 {name=l78 sig_type=std_logic lab=if_n}
-N 1340 -10 1340 10 {lab=vss}
-C {devices/lab_pin.sym} 1340 10 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {drain strap} 1350 10 0 0 0.2 0.2 {}
