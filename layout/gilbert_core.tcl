@@ -31,6 +31,10 @@ proc trunkwidth {net} {
     return [expr {[info exists wide($net)] ? $wide($net) : 0.4}]
 }
 
+# the quad's common-source nets run a metal higher, on m3 tracks and m4 trunks, to keep
+# their capacitance low: it shunts the rf current at the lo crossing
+proc raised {net} { return [expr {$net in {x_p x_n}}] }
+
 # m2 track from x1 to x2, carried on to every trunk of its net
 proc track {net x1 x2 y} {
     global trunk vias
@@ -40,11 +44,11 @@ proc track {net x1 x2 y} {
         foreach xt $trunk($net) {
             set x1 [expr {min($x1, $xt - $s / 2 - 0.16)}]
             set x2 [expr {max($x2, $xt + $s / 2 + 0.16)}]
-            via via2 $xt $y $s
+            via [expr {[raised $net] ? "via3" : "via2"}] $xt $y [expr {[raised $net] ? max($s, 0.32) : $s}]
             lappend vias($net) $y
         }
     }
-    rect metal2 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+    rect [expr {[raised $net] ? "metal3" : "metal2"}] $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
 }
 
 # kit device cell, with the bounding boxes of its contacts relative to its origin
@@ -111,20 +115,23 @@ proc tap {y xl xr} {
 proc row {ybase units below above} {
     global geom levels
     array unset levels
-    set depth [expr {0.25 + 0.2 * [llength $below]}]
-    foreach net $below { set depth [expr {$depth + [width $net]}] }
-    set y [expr {$ybase + 0.35 + $depth}]
-    set level [expr {$y - 0.25}]
+    # the quad's common-source nets keep apart from their neighbours
+    set depth 0.25
+    set previous {}
     foreach net $below {
-        set w [width $net]
-        set level [expr {$level - 0.2 - $w}]
-        set levels(down,$net) [expr {$level + $w / 2}]
+        set gap [expr {$net in {x_p x_n} || $previous in {x_p x_n} ? 0.5 : 0.2}]
+        set depth [expr {$depth + $gap + [width $net]}]
+        set offset($net) [expr {$depth - [width $net] / 2}]
+        set previous $net
     }
+    set y [expr {$ybase + 0.35 + $depth}]
+    foreach net $below { set levels(down,$net) [expr {$y - $offset($net)}] }
 
     set xleft [expr {-[span $units] / 2.0}]
     set x [expr {$xleft - [dict get $geom([lindex $units 0 0]) x1]}]
     set previous {}
     set pins {}
+    set dummies {}
     foreach unit $units {
         lassign $unit cell nets
         set g $geom($cell)
@@ -138,10 +145,10 @@ proc row {ybase units below above} {
         set ymid [expr {$y0 + ($dy1 + $dy2) / 2.0}]
         set columns [lmap c [dict get $g columns] { expr {$x + $c} }]
         if {$source eq $drain && $drain eq $gate} {
-            # dummy: gate and drain shorted to the source over its top
+            # dummy: every terminal shorted over its top and taken up to the tap strip
             rect metal1 [expr {[lindex $columns 0] - 0.115}] [expr {$y0 + $dy2 - 0.1}] \
                 [expr {[lindex $columns end] + 0.115}] [expr {$y0 + $gy2 + 0.03}]
-            lappend pins [list [lindex $columns 0] $ymid down $source]
+            lappend dummies [list [expr {$x + ($gx1 + $gx2) / 2.0}] [expr {$y0 + $gy2}]]
         } else {
             set k 0
             foreach c $columns {
@@ -172,13 +179,22 @@ proc row {ybase units below above} {
         set end [expr {$side eq "down" ? -0.2 : 0.2}]
         rect metal1 [expr {$px - 0.13}] [expr {min($py, $ty + $end)}] [expr {$px + 0.13}] [expr {max($py, $ty + $end)}]
         via via1 $px $ty 0.26
+        if {[raised $net]} {
+            via metal2 $px $ty 0.4
+            via via2 $px $ty 0.28
+        }
         lappend xs($side,$net) $px
     }
     foreach key [array names xs] {
         set net [lindex [split $key ,] 1]
         track $net [expr {[tcl::mathfunc::min {*}$xs($key)] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs($key)] + 0.3}] $levels($key)
     }
-    return [tap [expr {$ytop + 0.5 * [llength $above] + 0.4}] $xleft $xend]
+    set ytap [expr {$ytop + 0.5 * [llength $above] + 0.4}]
+    foreach dummy $dummies {
+        lassign $dummy px py
+        rect metal1 [expr {$px - 0.13}] $py [expr {$px + 0.13}] $ytap
+    }
+    return [tap $ytap $xleft $xend]
 }
 
 # resistor laid along x, centred on x y, its heads {net offset} joined to m2 tracks
@@ -367,10 +383,10 @@ foreach centre {{vss vt vt} {vss ref_d ib}} {
 }
 
 # trunks on metal3 beside the rows, the p side on the left and the n side mirrored on the right
-array set wide {tail 0.8 vss 0.8 x_p 0.6 x_n 0.6 if_p 0.6 if_n 0.6}
+array set wide {tail 0.8 vss 0.8 x_p 0.4 x_n 0.4 if_p 0.6 if_n 0.6}
 set half [expr {max([span [lindex $tailrows 0]], [span $rfrow], \
     6 * ([dict get $geom($load) x2] - [dict get $geom($load) x1]) + 5 * 1.39) / 2.0 + 1.2}]
-foreach {side nets} {-1 {tail x_p if_p lo_p g_p vb locm ref_d ib vt vss} 1 {tail x_n if_n lo_n g_n vss}} {
+foreach {side nets} {-1 {tail if_p lo_p g_p vb locm ref_d ib vt vss} 1 {tail if_n lo_n g_n vss}} {
     set x $half
     set previous 0
     foreach net $nets {
@@ -380,6 +396,10 @@ foreach {side nets} {-1 {tail x_p if_p lo_p g_p vb locm ref_d ib vt vss} 1 {tail
         set previous $w
     }
 }
+
+# the quad's common-source nets rise straight from the rf pair inside the quad
+set trunk(x_p) -3.0
+set trunk(x_n) 3.0
 
 # vb divider, dummies beside
 set ytop [bank 0.0 [expr {-$half + 1.2}] [list [list $rx vss vss] [list $rx vt vb] [list $rs locm vb] [list $rs vss vss]]]
@@ -394,14 +414,14 @@ set ytop [row $ytop [lindex $tailrows 1] {vss tail ref_d} {ib}]
 mim $c30 0.0 [expr {$ytop - 2.25 + [lindex [dict get $geom($c30) plate] 1]}] vss tail
 
 # rf pair, common centroid about its replica mc
-set ytop [row $ytop $rfrow {vss x_p tail x_n ib ref_d} {g_p vb g_n}]
+set ytop [row $ytop $rfrow {x_p tail x_n ib ref_d} {g_p vb g_n}]
 set ygate $levels(up,g_p)
 set ytop [pair $ytop $rg g_p vb g_n]
 set ytop [tap [expr {$ytop + 0.5}] -15.0 15.0]
 
 # switching quad, two rows in opposite order
 foreach units $quadrows {
-    set ytop [row $ytop $units {if_p x_p vss x_n if_n} {lo_p lo_n}]
+    set ytop [row $ytop $units {if_p x_p x_n if_n} {lo_p lo_n}]
 }
 
 # lo common mode
@@ -430,18 +450,19 @@ foreach net [array names trunk] {
     set w [expr {[trunkwidth $net] / 2}]
     set y1 [expr {[lindex $ys 0] - 0.3}]
     set y2 [expr {$net in $ports ? $ytop + 1.0 : [lindex $ys end] + 0.3}]
+    set layer [expr {[raised $net] ? "metal4" : "metal3"}]
     foreach xt $trunk($net) {
-        rect metal3 [expr {$xt - $w}] $y1 [expr {$xt + $w}] $y2
+        rect $layer [expr {$xt - $w}] $y1 [expr {$xt + $w}] $y2
     }
     set xt [lindex $trunk($net) 0]
     if {$net in $ports} {
         box values [u [expr {$xt - $w}]] [u $ytop] [u [expr {$xt + $w}]] [u [expr {$ytop + 1.0}]]
-        label $net FreeSans [u 0.3] 90 0 0 c metal3
+        label $net FreeSans [u 0.3] 90 0 0 c $layer
         port make
     } else {
         set ym [lindex $ys [expr {[llength $ys] / 2}]]
         box values [u [expr {$xt - $w}]] [u [expr {$ym - 0.2}]] [u [expr {$xt + $w}]] [u [expr {$ym + 0.2}]]
-        label $net FreeSans [u 0.3] 90 0 0 c metal3
+        label $net FreeSans [u 0.3] 90 0 0 c $layer
     }
 }
 
