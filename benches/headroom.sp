@@ -28,10 +28,20 @@ cifp if_p 0 2p
 cifn if_n 0 2p
 rif if_p if_n 10k
 
+* replicas of mrfp and mrfn held at their terminal voltages, whose vdsat is read, because
+* the extracted cell renumbers its devices
+erpg rpg 0 xdut.xmix.g_p 0 1
+erpd rpd 0 xdut.xmix.x_p 0 1
+erng rng 0 xdut.xmix.g_n 0 1
+ernd rnd 0 xdut.xmix.x_n 0 1
+ers rs 0 xdut.xmix.tail 0 1
+xrfp rpd rpg rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+xrfn rnd rng rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+
 .control
 set num_threads=1
 save vdd if_p if_n xdut.lo_drive_p xdut.lo_drive_n xdut.xmix.tail xdut.xmix.x_p xdut.xmix.x_n
-save @m.xdut.xmix.xmrfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmix.xmrfn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xrfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xrfn.msky130_fd_pr__nfet_01v8[vdsat]
 
 * the operating point is the lo crossing, and 6 ns lets the quad's average levels settle
 tran 1p 6n 0 1p
@@ -41,8 +51,8 @@ linearize
 let last = length(time) - 1
 let first = last - 203
 let tail = v(xdut.xmix.tail)[first,last]
-let margin_p = v(xdut.xmix.x_p)[first,last] - tail - @m.xdut.xmix.xmrfp.msky130_fd_pr__nfet_01v8[vdsat][first,last]
-let margin_n = v(xdut.xmix.x_n)[first,last] - tail - @m.xdut.xmix.xmrfn.msky130_fd_pr__nfet_01v8[vdsat][first,last]
+let margin_p = v(xdut.xmix.x_p)[first,last] - tail - @m.xrfp.msky130_fd_pr__nfet_01v8[vdsat][first,last]
+let margin_n = v(xdut.xmix.x_n)[first,last] - tail - @m.xrfn.msky130_fd_pr__nfet_01v8[vdsat][first,last]
 let supply = mean(v(vdd)[first,last])
 
 let headroom_tail_vds_min_v = vecmin(tail)

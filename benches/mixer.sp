@@ -38,6 +38,16 @@ cifp if_p 0 2p
 cifn if_n 0 2p
 rif if_p if_n 10k
 
+* replicas of mrfp and mrfn held at their terminal voltages, whose gm and vdsat are read,
+* because the extracted cell renumbers its devices
+erpg rpg 0 xdut.g_p 0 1
+erpd rpd 0 xdut.x_p 0 1
+erng rng 0 xdut.g_n 0 1
+ernd rnd 0 xdut.x_n 0 1
+ers rs 0 xdut.tail 0 1
+xrfp rpd rpg rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+xrfn rnd rng rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+
 * the if pole is read with two small probe currents while the quad switches,
 * because the quad's output resistance at the balanced operating point is far lower
 iprobe1 if_p if_n sin(0 10u 50meg)
@@ -67,8 +77,8 @@ foreach lo 3.9e9 4.9e9
 
   * reset clears the save list, so it is given again for each run
   save rf if_p if_n lo_p lo_n xdut.tail xdut.x_p xdut.x_n vdd vddlo#branch vddmix#branch vimix#branch vilo#branch
-  save @m.xdut.xmrfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmrfn.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xmrfp.msky130_fd_pr__nfet_01v8[gm]
+  save @m.xrfp.msky130_fd_pr__nfet_01v8[vdsat] @m.xrfn.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xrfp.msky130_fd_pr__nfet_01v8[gm]
   tran 2p 30n 0 2p
   linearize
 
@@ -90,7 +100,7 @@ foreach lo 3.9e9 4.9e9
   let z2 = 2*sqrt(mean(vif*cos(2*pi*300e6*t))^2 + mean(vif*sin(2*pi*300e6*t))^2)/10u
   let if_pole_mhz = sqrt((300^2 - (z1/z2)^2*50^2)/((z1/z2)^2 - 1))
   let zside = z1/2*sqrt(1 + (50/if_pole_mhz)^2)/sqrt(1 + (100/if_pole_mhz)^2)
-  let gm_rf_ms = 1000*mean(@m.xdut.xmrfp.msky130_fd_pr__nfet_01v8[gm][5000,14999])
+  let gm_rf_ms = 1000*mean(@m.xrfp.msky130_fd_pr__nfet_01v8[gm][5000,14999])
   let ideal_gain_db = 20*log10(2/pi*gm_rf_ms/1000*zside)
 
   * bias currents and the load, for gm_rf times rl
@@ -108,8 +118,8 @@ foreach lo 3.9e9 4.9e9
   let lo_cm_below_vdd = vsupply - mean(v(lo_p)[5000,14999] + v(lo_n)[5000,14999])/2
   let lo_peak = (vecmax(v(lo_p)[5000,14999]) - vecmin(v(lo_p)[5000,14999]))/2
   let tail_vds_min = vecmin(v(xdut.tail)[5000,14999])
-  let margin_p = v(xdut.x_p)[5000,14999] - v(xdut.tail)[5000,14999] - @m.xdut.xmrfp.msky130_fd_pr__nfet_01v8[vdsat][5000,14999]
-  let margin_n = v(xdut.x_n)[5000,14999] - v(xdut.tail)[5000,14999] - @m.xdut.xmrfn.msky130_fd_pr__nfet_01v8[vdsat][5000,14999]
+  let margin_p = v(xdut.x_p)[5000,14999] - v(xdut.tail)[5000,14999] - @m.xrfp.msky130_fd_pr__nfet_01v8[vdsat][5000,14999]
+  let margin_n = v(xdut.x_n)[5000,14999] - v(xdut.tail)[5000,14999] - @m.xrfn.msky130_fd_pr__nfet_01v8[vdsat][5000,14999]
   let rf_vds_margin_min = vecmin(margin_p)
   if vecmin(margin_n) < rf_vds_margin_min
     let rf_vds_margin_min = vecmin(margin_n)

@@ -25,15 +25,14 @@ proc width {net} {
     global wide
     return [expr {[info exists wide($net)] ? $wide($net) : 0.3}]
 }
-
 proc trunkwidth {net} {
     global wide
     return [expr {[info exists wide($net)] ? $wide($net) : 0.4}]
 }
 
-# the quad's common-source nets run a metal higher, on m3 tracks and m4 trunks, to keep
-# their capacitance low: it shunts the rf current at the lo crossing
-proc raised {net} { return [expr {$net in {x_p x_n}}] }
+# the quad's common-source and gate nets run a metal higher, on m3 tracks and m4 trunks, to
+# keep their capacitance low: on x_p and x_n it shunts the rf current at the lo crossing
+proc raised {net} { return [expr {$net in {x_p x_n lo_p lo_n}}] }
 
 # m2 track from x1 to x2, carried on to every trunk of its net
 proc track {net x1 x2 y} {
@@ -170,7 +169,9 @@ proc row {ybase units below above} {
         if {$side eq "up"} { set ytop [expr {max($ytop, $py + 0.6)}] }
     }
     set i 0
-    foreach net $above { set levels(up,$net) [expr {$ytop + 0.5 * $i}]; incr i }
+    # signal gates on a wider pitch, against their coupling to each other and to vb
+    set pitch [expr {[lindex $above 0] in {g_p lo_p} ? 0.9 : 0.5}]
+    foreach net $above { set levels(up,$net) [expr {$ytop + $pitch * $i}]; incr i }
 
     # strips from the contacts to their tracks
     foreach pin $pins {
@@ -189,7 +190,7 @@ proc row {ybase units below above} {
         set net [lindex [split $key ,] 1]
         track $net [expr {[tcl::mathfunc::min {*}$xs($key)] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs($key)] + 0.3}] $levels($key)
     }
-    set ytap [expr {$ytop + 0.5 * [llength $above] + 0.4}]
+    set ytap [expr {$ytop + $pitch * [llength $above] + 0.4}]
     foreach dummy $dummies {
         lassign $dummy px py
         rect metal1 [expr {$px - 0.13}] $py [expr {$px + 0.13}] $ytap
@@ -206,6 +207,10 @@ proc lying {cell x y left right} {
         lassign $end net dy
         rect metal1 [expr {$xh - 0.2}] [expr {$y + $dy - 0.2}] [expr {$xh + 0.2}] [expr {$y + $dy + 0.2}]
         via via1 $xh [expr {$y + $dy}] 0.26
+        if {[raised $net]} {
+            via metal2 $xh [expr {$y + $dy}] 0.4
+            via via2 $xh [expr {$y + $dy}] 0.28
+        }
         track $net [expr {$xh - 0.3}] [expr {$xh + 0.3}] [expr {$y + $dy}]
     }
     return [expr {$hy2 - $hy1}]
@@ -383,10 +388,10 @@ foreach centre {{vss vt vt} {vss ref_d ib}} {
 }
 
 # trunks on metal3 beside the rows, the p side on the left and the n side mirrored on the right
-array set wide {tail 0.8 vss 0.8 x_p 0.4 x_n 0.4 if_p 0.6 if_n 0.6}
+array set wide {tail 0.8 vss 0.8 x_p 0.4 x_n 0.4 lo_p 0.4 lo_n 0.4 if_p 0.6 if_n 0.6}
 set half [expr {max([span [lindex $tailrows 0]], [span $rfrow], \
     6 * ([dict get $geom($load) x2] - [dict get $geom($load) x1]) + 5 * 1.39) / 2.0 + 1.2}]
-foreach {side nets} {-1 {tail if_p lo_p g_p vb locm ref_d ib vt vss} 1 {tail if_n lo_n g_n vss}} {
+foreach {side nets} {-1 {tail if_p g_p vb locm ref_d ib vt vss} 1 {tail if_n g_n vss}} {
     set x $half
     set previous 0
     foreach net $nets {
@@ -397,9 +402,12 @@ foreach {side nets} {-1 {tail if_p lo_p g_p vb locm ref_d ib vt vss} 1 {tail if_
     }
 }
 
-# the quad's common-source nets rise straight from the rf pair inside the quad
+# the quad's common-source nets rise straight from the rf pair, and its gate nets run up to
+# their ports, over the quad
 set trunk(x_p) -3.0
 set trunk(x_n) 3.0
+set trunk(lo_p) -7.0
+set trunk(lo_n) 7.0
 
 # vb divider, dummies beside
 set ytop [bank 0.0 [expr {-$half + 1.2}] [list [list $rx vss vss] [list $rx vt vb] [list $rs locm vb] [list $rs vss vss]]]
@@ -421,7 +429,7 @@ set ytop [tap [expr {$ytop + 0.5}] -15.0 15.0]
 
 # switching quad, two rows in opposite order
 foreach units $quadrows {
-    set ytop [row $ytop $units {if_p x_p x_n if_n} {lo_p lo_n}]
+    set ytop [row $ytop $units {if_n x_n x_p if_p} {lo_p lo_n}]
 }
 
 # lo common mode
