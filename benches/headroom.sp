@@ -28,15 +28,15 @@ cifp if_p 0 2p
 cifn if_n 0 2p
 rif if_p if_n 10k
 
-* replicas of mrfp and mrfn held at their terminal voltages, whose vdsat is read, because
-* the extracted cell renumbers its devices
+* one finger of mrfp and of mrfn replicated at their terminal voltages, whose vdsat is read,
+* because the extracted cell renumbers its devices
 erpg rpg 0 xdut.xmix.g_p 0 1
 erpd rpd 0 xdut.xmix.x_p 0 1
 erng rng 0 xdut.xmix.g_n 0 1
 ernd rnd 0 xdut.xmix.x_n 0 1
 ers rs 0 xdut.xmix.tail 0 1
-xrfp rpd rpg rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
-xrfn rnd rng rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+xrfp rpd rpg rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrfn rnd rng rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 set num_threads=1

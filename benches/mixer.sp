@@ -38,15 +38,15 @@ cifp if_p 0 2p
 cifn if_n 0 2p
 rif if_p if_n 10k
 
-* replicas of mrfp and mrfn held at their terminal voltages, whose gm and vdsat are read,
-* because the extracted cell renumbers its devices
+* one finger of mrfp and of mrfn replicated at their terminal voltages, whose gm and vdsat
+* are read, because the extracted cell renumbers its devices
 erpg rpg 0 xdut.g_p 0 1
 erpd rpd 0 xdut.x_p 0 1
 erng rng 0 xdut.g_n 0 1
 ernd rnd 0 xdut.x_n 0 1
 ers rs 0 xdut.tail 0 1
-xrfp rpd rpg rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
-xrfn rnd rng rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28
+xrfp rpd rpg rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrfn rnd rng rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * the if pole is read with two small probe currents while the quad switches,
 * because the quad's output resistance at the balanced operating point is far lower
@@ -100,7 +100,7 @@ foreach lo 3.9e9 4.9e9
   let z2 = 2*sqrt(mean(vif*cos(2*pi*300e6*t))^2 + mean(vif*sin(2*pi*300e6*t))^2)/10u
   let if_pole_mhz = sqrt((300^2 - (z1/z2)^2*50^2)/((z1/z2)^2 - 1))
   let zside = z1/2*sqrt(1 + (50/if_pole_mhz)^2)/sqrt(1 + (100/if_pole_mhz)^2)
-  let gm_rf_ms = 1000*mean(@m.xrfp.msky130_fd_pr__nfet_01v8[gm][5000,14999])
+  let gm_rf_ms = 16000*mean(@m.xrfp.msky130_fd_pr__nfet_01v8[gm][5000,14999])
   let ideal_gain_db = 20*log10(2/pi*gm_rf_ms/1000*zside)
 
   * bias currents and the load, for gm_rf times rl

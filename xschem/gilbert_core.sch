@@ -38,35 +38,35 @@ N -220 -940 -240 -940 {lab=vss}
 C {devices/lab_pin.sym} -240 -940 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {array end dummies} -160 -960 0 0 0.25 0.25 {}
 T {switching quad} -260 -800 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MQ1[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MQ1[7:0] W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -730 20 -750 {lab=if_p}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l10 sig_type=std_logic lab=if_p}
 N -20 -700 -40 -700 {lab=lo_p}
 C {devices/lab_pin.sym} -40 -700 0 0 {name=l11 sig_type=std_logic lab=lo_p}
 N 20 -700 40 -700 {lab=vss}
 C {devices/lab_pin.sym} 40 -700 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -700 0 1 {name=MQ2[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -700 0 1 {name=MQ2[7:0] W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 220 -730 220 -750 {lab=if_n}
 C {devices/lab_pin.sym} 220 -750 0 1 {name=l13 sig_type=std_logic lab=if_n}
 N 260 -700 280 -700 {lab=lo_n}
 C {devices/lab_pin.sym} 280 -700 0 1 {name=l14 sig_type=std_logic lab=lo_n}
 N 220 -700 200 -700 {lab=vss}
 C {devices/lab_pin.sym} 200 -700 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MQ3[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MQ3[7:0] W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -730 420 -750 {lab=if_n}
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l16 sig_type=std_logic lab=if_n}
 N 380 -700 360 -700 {lab=lo_p}
 C {devices/lab_pin.sym} 360 -700 0 0 {name=l17 sig_type=std_logic lab=lo_p}
 N 420 -700 440 -700 {lab=vss}
 C {devices/lab_pin.sym} 440 -700 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -700 0 1 {name=MQ4[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -700 0 1 {name=MQ4[7:0] W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 620 -730 620 -750 {lab=if_p}
 C {devices/lab_pin.sym} 620 -750 0 1 {name=l19 sig_type=std_logic lab=if_p}
 N 660 -700 680 -700 {lab=lo_n}
 C {devices/lab_pin.sym} 680 -700 0 1 {name=l20 sig_type=std_logic lab=lo_n}
 N 620 -700 600 -700 {lab=vss}
 C {devices/lab_pin.sym} 600 -700 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {units of 8 um for a common-centroid array} -240 -760 0 0 0.25 0.25 {}
+T {4 um fingers, two to a unit of the common-centroid array} -240 -760 0 0 0.25 0.25 {}
 N 20 -670 20 -640 {lab=x_p}
 N 20 -640 120 -640 {lab=x_p}
 N 220 -670 220 -640 {lab=x_p}
@@ -79,7 +79,7 @@ N 620 -670 620 -640 {lab=x_n}
 N 620 -640 520 -640 {lab=x_n}
 N 520 -640 520 -590 {lab=x_n}
 C {devices/lab_pin.sym} 620 -640 0 1 {name=l23 sig_type=std_logic lab=x_n}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MQD[3:0] W=8 L=0.15 nf=2 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -700 0 0 {name=MQD[7:0] W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 920 -730 940 -730 {lab=vss}
 C {devices/lab_pin.sym} 940 -730 0 1 {name=l24 sig_type=std_logic lab=vss}
 N 880 -700 860 -700 {lab=vss}
@@ -89,15 +89,15 @@ C {devices/lab_pin.sym} 940 -670 0 1 {name=l26 sig_type=std_logic lab=vss}
 N 920 -700 940 -700 {lab=vss}
 C {devices/lab_pin.sym} 940 -700 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {dummies at the array ends, tied off} 960 -710 0 0 0.25 0.25 {}
-T {the 0.15 um devices are drawn as separate fingers, so ad and as share no diffusion} 960 -780 0 0 0.25 0.25 {}
+T {0.15 um devices are single fingers as drawn, since the models scale the corner threshold shift by instance width} 960 -780 0 0 0.25 0.25 {}
 T {rf pair} -260 -600 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -560 0 0 {name=MRFP W=48 L=0.15 nf=16 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MRFN W=48 L=0.15 nf=16 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -560 0 0 {name=MRFP[15:0] W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -560 0 1 {name=MRFN[15:0] W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 -560 140 -560 {lab=vss}
 C {devices/lab_pin.sym} 140 -560 0 1 {name=l28 sig_type=std_logic lab=vss}
 N 520 -560 500 -560 {lab=vss}
 C {devices/lab_pin.sym} 500 -560 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {48 um in 3 um fingers, light load on lna_out} 140 -600 0 0 0.25 0.25 {}
+T {sixteen 3 um fingers, light load on lna_out} 140 -600 0 0 0.25 0.25 {}
 T {gate held at vb} 580 -600 0 0 0.25 0.25 {}
 N 80 -560 -40 -560 {lab=g_p}
 N -40 -560 -120 -560 {lab=g_p}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 340 -400 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 280 -400 260 -400 {lab=ib}
 C {devices/lab_pin.sym} 260 -400 0 0 {name=l42 sig_type=std_logic lab=ib}
 T {twelve units of mref, 1.2 mA} 340 -410 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -400 0 0 {name=MC W=9 L=0.15 nf=3 mult=1 ad="'W * 0.29'" pd="'2 * (W + nf * 0.29)'" as="'W * 0.29'" ps="'2 * (W + nf * 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -400 0 0 {name=MC[2:0] W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MREF W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -180 -430 -180 -460 {lab=ib}
 N -180 -460 -100 -460 {lab=ib}
@@ -165,7 +165,7 @@ N -180 -270 -180 -250 {lab=vss}
 C {devices/lab_pin.sym} -180 -250 0 1 {name=l47 sig_type=std_logic lab=vss}
 N -220 -400 -240 -400 {lab=vb}
 C {devices/lab_pin.sym} -240 -400 0 0 {name=l48 sig_type=std_logic lab=vb}
-T {rf pair replica, 9 um of 3 um fingers} -160 -410 0 0 0.25 0.25 {}
+T {rf pair replica, three of its fingers} -160 -410 0 0 0.25 0.25 {}
 T {tail unit, its drain at the tail voltage} -160 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -300 0 0 {name=MD W=32 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -480 -270 -480 -250 {lab=vss}
