@@ -85,10 +85,60 @@ tt_027C_1v80.
      - 1.50%
      - 1.49%
 
+Gilbert core
+------------
+
+.. image:: layout_gilbert_core.png
+   :width: 320
+
+gilbert_core is mirrored about its vertical axis. The p side of every
+differential net (g_p, x_p, lo_p, if_p) is wired on the left and the n side on
+the right, with its trunk at the mirrored place. From the bottom up, the rows
+are the RX and RS divider, two tail rows, the RF pair with its replica MC,
+RGP and RGN end to end, two quad rows, RAVP and RAVN end to end, and the IF
+loads under a vdd bar. CT lies over the tail rows. CC stands left of the RF
+pair, its bottom plate the rf pin and its top plate joined to the g_p trunk
+level with the gate tracks, and CGN stands at the mirrored place on the right.
+CVB and CCM are placed above CC.
+
+The quad's source nets x_p and x_n and its gate nets lo_p and lo_n run on
+0.4 um metal3 tracks with metal4 trunks over the quad, and the signal gate
+tracks are spaced 0.9 um. Capacitance on x_p and x_n shunts the RF current
+when both quad devices of a side conduct, and on lo_p and lo_n it narrows the
+LO buffer's bandwidth. The IF load unit length is the variable
+``load_length`` at the top of ``layout/gilbert_core.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Unit
+     - Arrangement
+   * - MQ1 to MQ4, MQD (switching quad)
+     - nfet 4/0.15 finger, two fingers a unit
+     - two rows of ten units, MQD 1 2 3 4 4 3 2 1 MQD and MQD 4 3 2 1 1 2 3 4 MQD, so that each device, if_p (MQ1 and MQ4) and if_n (MQ2 and MQ3) are centred on the array in both directions
+   * - MRFP, MRFN, MC
+     - nfet 3/0.15 finger
+     - one row of pairs of fingers, P N N P P N N P, the three fingers of MC, P N N P P N N P, a dummy finger at each end
+   * - MTAIL[11:0], MREF, MD
+     - nfet 32/0.5 in four 8 um fingers
+     - two rows, D T T T MD T T T D and D T T T MREF T T T D
+   * - RLP, RLN, RLD (IF loads)
+     - res_high_po 5.73 um wide
+     - upright side by side, RLD RLP RLN RLN RLP RLD
+   * - RGP, RGN and RAVP, RAVN
+     - res_high_po 0.35 um wide
+     - each pair end to end, mirrored about the axis
+   * - RX, RS
+     - res_high_po 0.35 um wide
+     - stacked, with a dummy of the same length beside each
+
+The cell measures 113.9 by 91.0 um (10363 um2).
+
 Traps
 -----
 
-These were met while drawing the bias cell.
+These were met while drawing the bias cell and the Gilbert core.
 
 - The xschem symbols write ``nrd = nrs = 0.29/W``, while Magic's extraction
   writes none and the kit's models used by signoff then take ``0.14/W`` at
@@ -107,7 +157,28 @@ These were met while drawing the bias cell.
 - Devices are renumbered in the extracted netlist, so a testbench that probes
   a device inside the cell (``@m.xdut...``) runs only on the schematic.
   bias_dc reads port currents and net voltages, and bias_gm holds the device
-  probes.
+  probes. The mixer and headroom testbenches read gm and Vdsat of the RF pair
+  from one finger of their own, held by voltage-controlled sources at the
+  terminal voltages of MRFP or MRFN.
+- Magic's MOSFET generator takes ``w`` as the width of one finger, while the
+  schematic's W is the total.
+- With L = 0.15 um and more than one finger, the generator alternates the
+  gate contacts between the top and the bottom of the fingers, where a source
+  or drain strip dropped to its track would short them. The 0.15 um devices
+  of the Gilbert core are single fingers.
+- The generator leaves the gate contacts of a multi-finger device apart. A
+  metal1 bar over them joins the fingers.
+- A multi-finger nfet_01v8 instance does not simulate like the same fingers
+  apart, and the kit's model scales its corner threshold shift by the
+  instance width. At 0.9 V on gate and drain, W = 48 um with nf = 16 carries
+  10% more current than sixteen 3 um fingers at tt_027C_1v80 and 13% more at
+  ss_n40C_1v62, where the threshold voltages differ by 25 mV. A drawn cell's
+  schematic states its short-channel fingers as drawn, one instance each.
+- Magic names a res_high_po after its width (``res_high_po_0p35``,
+  ``res_high_po_5p73``), and the per-width models differ from the generic
+  res_high_po. At 0.35 um width and 10.5 um length the per-width model reads
+  11% higher at tt, 27 C. A drawn cell's schematic uses the per-width symbols,
+  and 6 um is no width of the kit.
 - Units of one device in parallel are matched by LVS against one schematic
   device with ``nf``. Nets that LVS cannot tell apart, such as the four
   cascode nodes of the core, keep layout names in the extracted netlist, so a

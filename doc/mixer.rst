@@ -62,27 +62,27 @@ corner within 0.3 dB. The division of CC against the gate capacitance of
 MRFP and the finite slope of the LO at 3.9 GHz make up that loss, and both
 depend on ratios that do not move with the corner.
 
-The load sets the gain. It is two units of 6 um width a side, and the unit
-length is the one value to choose at integration, once the LNA gain is known.
-The table comes from the mixer bench with the units' length changed in the
-gilbert_core netlist, 4 GHz RF and 100 MHz IF, on the schematic
-(runs/mixer_loads.txt). The spread columns are ss and ff with their passives
-at 27 C and 1.8 V, against tt. The last column is the IF common mode below vdd
-at the 85 C, 1.62 V, low-resistance crossing.
+The load sets the gain. It is two res_high_po units of 5.73 um width a side,
+and the unit length is the one value to choose at integration, once the LNA
+gain is known. It is ``load_length`` in the layout script, and the schematic's
+RLP, RLN and RLD must carry the same L. The table comes from the mixer bench
+on the extracted gilbert_core, laid out and extracted again for each length,
+with 4 GHz RF and 100 MHz IF (runs/mixer_loads.txt). The spread columns are
+ss and ff with their passives at 27 C and 1.8 V, against tt. The last column
+is the IF common mode below vdd at the 85 C, 1.62 V, low-resistance crossing.
 
 ===========  ========  ==========  ========  ===========  ===========  ================
 Unit L (um)  R_L       Gain at tt  IF pole   ss spread    ff spread    IF CM below vdd
 ===========  ========  ==========  ========  ===========  ===========  ================
-7            224 ohm   -2.12 dB    370 MHz   -0.27 dB     +0.31 dB     0.14 V
-9            278 ohm   -0.53 dB    302 MHz   -0.30 dB     +0.33 dB     0.18 V
-11.3         340 ohm   +0.88 dB    251 MHz   -0.35 dB     +0.36 dB     0.22 V
-13.5         400 ohm   +1.93 dB    218 MHz   -0.39 dB     +0.39 dB     0.26 V
-15           441 ohm   +2.53 dB    200 MHz   -0.42 dB     +0.41 dB     0.28 V
+6.6          223 ohm   -2.67 dB    366 MHz   -0.44 dB     +0.49 dB     0.15 V
+8.45         276 ohm   -1.13 dB    301 MHz   -0.48 dB     +0.51 dB     0.19 V
+10.6         337 ohm   +0.24 dB    251 MHz   -0.52 dB     +0.54 dB     0.23 V
+12.65        395 ohm   +1.26 dB    218 MHz   -0.56 dB     +0.56 dB     0.27 V
+14.05        434 ohm   +1.84 dB    201 MHz   -0.59 dB     +0.58 dB     0.30 V
 ===========  ========  ==========  ========  ===========  ===========  ================
 
-The drawn value is 11.3 um. The spread grows with R_L because the bench's
-10 kohm and 2 pF do not follow the resistor corner, so |Z_IF| moves less than
-R_L does.
+The drawn value is 10.6 um. The spread grows with R_L because the bench's 10 kohm and 2 pF do not
+follow the resistor corner, so |Z_IF| moves less than R_L does.
 
 Bias of the tail and the RF pair
 --------------------------------
@@ -170,18 +170,97 @@ the drift is within 0.25 dB.
 Mismatch and layout
 -------------------
 
-Each quad device is four unit instances (MQ1[3:0] to MQ4[3:0]) of 8 um in two
-4 um fingers, so the sixteen units can be interleaved in a common-centroid
-array. MQD[3:0] are dummies for the array ends, with every terminal tied to
-vss. Each load is two 6 um units (RLP[1:0], RLN[1:0]) for an ABBA row, with
-RLD[1:0] as end dummies tied to vdd. The tail units MTAIL[11:0] and MREF are
-separate instances of one unit.
+Each quad device is eight 4 um fingers (MQ1[7:0] to MQ4[7:0]), drawn as four
+units of two fingers, so the sixteen units can be interleaved in a
+common-centroid array. MQD[7:0] are dummies for the array ends, with every
+terminal tied to vss. MRFP and MRFN are sixteen 3 um fingers each and MC
+three, all single instances, because the kit's model does not simulate a
+multi-finger instance like its fingers apart. Each load is two 5.73 um units
+(RLP[1:0], RLN[1:0]) for an ABBA row, with RLD[1:0] as end dummies tied to
+vdd. The tail units MTAIL[11:0] and MREF are separate instances of one unit.
+The drawn arrangement is given in the layout reference (Drawn cells, Gilbert
+core).
 
 In eight fixed-seed mismatch samples of the mixer bench at tt_027C_1v80
 (runs/mixer_corners.txt), the IF offset from the quad, loads and RF pair lies
 between -1.85 and +1.19 mV. The gain over the same samples spreads from
 -2.40 to +1.86 dB, because ib_mix itself spreads from 63 to 123 uA under the
 bias core's mismatch.
+
+Extracted layout
+----------------
+
+The drawn gilbert_core (Drawn cells, Gilbert core) passes DRC and LVS, and
+the table compares it with its schematic in the mixer, headroom, if_offset
+and chain testbenches at two corners (runs/gilbert_layout.txt). In the
+schematic runs every cell is a schematic. In the layout runs gilbert_core and
+the bias cell are extracted with capacitance, and ib_mix agrees with the
+schematic run within 0.02%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80 schematic
+     - tt_027C_1v80 layout
+     - ss_n40C_1v62 schematic
+     - ss_n40C_1v62 layout
+   * - Mixer gain, 3.9 GHz LO
+     - 1.10 dB
+     - 0.24 dB
+     - -0.24 dB
+     - -1.03 dB
+   * - Mixer gain, 4.9 GHz LO
+     - 0.82 dB
+     - -0.13 dB
+     - -0.50 dB
+     - -1.45 dB
+   * - IF pole
+     - 254 MHz
+     - 251 MHz
+     - 229 MHz
+     - 226 MHz
+   * - LO bandwidth on the quad gates
+     - 9.2 GHz
+     - 7.8 GHz
+     - 8.0 GHz
+     - 6.8 GHz
+   * - Tail Vds min
+     - 0.375 V
+     - 0.374 V
+     - 0.258 V
+     - 0.257 V
+   * - RF pair Vds - Vdsat min
+     - 0.250 V
+     - 0.261 V
+     - 0.229 V
+     - 0.237 V
+   * - IF CM below vdd
+     - 0.210 V
+     - 0.210 V
+     - 0.146 V
+     - 0.146 V
+   * - IF offset
+     - 0.000 mV
+     - -0.005 mV
+     - 0.000 mV
+     - -0.001 mV
+   * - Chain gain at code 8
+     - 10.17 dB
+     - 9.34 dB
+     - 6.51 dB
+     - 5.32 dB
+
+The layout costs 0.8 to 1.0 dB of mixer gain and 0.8 to 1.2 dB of chain gain,
+and the headroom figures move by 11 mV at most. The mixer's loss is the capacitance on the quad's source nodes.
+x_p and x_n carry about 60 fF each in the extraction, and about half of it is
+the contact metal of the fingers themselves, between source and drain and to
+the substrate. In the mixer_core testbench at tt_027C_1v80 the extracted cell
+gives -0.29 dB against 0.71 dB for the schematic. Deleting the extracted
+capacitors on x_p and x_n restores 0.83 dB of it, those on g_p and g_n
+0.18 dB and those on lo_p and lo_n 0.03 dB. A load unit of 12.65 um instead
+of 10.6 um gives the gain back, with the IF pole at 218 MHz and the IF common
+mode 0.27 V below vdd at the hot low-resistance crossing.
 
 Noise and linearity
 -------------------
