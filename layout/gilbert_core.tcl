@@ -34,7 +34,7 @@ proc trunkwidth {net} {
 # keep their capacitance low: on x_p and x_n it shunts the rf current at the lo crossing
 proc raised {net} { return [expr {$net in {x_p x_n lo_p lo_n}}] }
 
-# m2 track from x1 to x2, carried on to every trunk of its net
+# track from x1 to x2 on m2, or m3 if raised, carried on to every trunk of its net
 proc track {net x1 x2 y} {
     global trunk vias
     set w [width $net]
@@ -168,9 +168,9 @@ proc row {ybase units below above} {
         lassign $pin px py side
         if {$side eq "up"} { set ytop [expr {max($ytop, $py + 0.6)}] }
     }
-    set i 0
     # signal gates on a wider pitch, against their coupling to each other and to vb
     set pitch [expr {[lindex $above 0] in {g_p lo_p} ? 0.9 : 0.5}]
+    set i 0
     foreach net $above { set levels(up,$net) [expr {$ytop + $pitch * $i}]; incr i }
 
     # strips from the contacts to their tracks
@@ -213,7 +213,6 @@ proc lying {cell x y left right} {
         }
         track $net [expr {$xh - 0.3}] [expr {$xh + 0.3}] [expr {$y + $dy}]
     }
-    return [expr {$hy2 - $hy1}]
 }
 
 # two equal resistors end to end, mirrored about the axis, outer ends to their own sides
@@ -300,7 +299,6 @@ proc mim {cell x y bottom top} {
     rect metal4 [expr {$xt - 0.25}] [expr {$yp - 0.25}] [expr {$xp + 1.0}] [expr {$yp + 0.25}]
     via via3 $xt $yp 0.32
     lappend vias($top) $yp
-    return [expr {$yp + 0.25}]
 }
 
 # mim beside the trunks of side (-1 left, 1 right), its top edge at ytop: the bottom-plate
@@ -336,7 +334,6 @@ proc sidemim {cell side ytop yg bottom top} {
         label $bottom FreeSans [u 0.3] 0 0 0 c metal4
         port make
     }
-    return [expr {$y + $my1}]
 }
 
 cellname create gilbert_core
@@ -414,7 +411,6 @@ set ytop [bank 0.0 [expr {-$half + 1.2}] [list [list $rx vss vss] [list $rx vt v
 set ytop [tap [expr {$ytop + 0.6}] [expr {-$half + 1.2}] [expr {$half - 1.2}]]
 
 # tail mirror, md and mref each centred in a row of tail units
-set ytail $ytop
 set ytop [row $ytop [lindex $tailrows 0] {vss tail vt} {ib vt}]
 set ytop [row $ytop [lindex $tailrows 1] {vss tail ref_d} {ib}]
 
