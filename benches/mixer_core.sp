@@ -1,8 +1,10 @@
 gilbert core alone: conversion gain, if pole and tail current with the lo at the lo buffer's levels
 .param flo=3.9g alo=0.33 arf=12m lo_below_vdd=0.284
 
+* the bias current from a supply of its own, so that vddmix carries the tail alone
 vddmix vdd 0 {vdd}
-iib vdd ib dc 100u
+vddib vdd_ib 0 {vdd}
+iib vdd_ib ib dc 100u
 
 * lo buffer stand-in: its common mode and swing behind its 214 ohm load resistors
 vlop slo_p 0 dc {vdd - lo_below_vdd} sin({vdd - lo_below_vdd} {alo} {flo})

@@ -262,6 +262,14 @@ capacitors on x_p and x_n restores 0.83 dB of it, those on g_p and g_n
 of 10.6 um gives the gain back, with the IF pole at 218 MHz and the IF common
 mode 0.27 V below vdd at the hot low-resistance crossing.
 
+The cell's own sign-off judges the IF pole of the extracted gilbert_core in
+the mixer_core testbench, which drives the quad gates from the LO buffer's
+common mode (0.284 V below vdd) and swing behind its 214 ohm loads, takes
+ib from a 100 uA source and loads the IF as the chain does. The row asks for
+at least 130 MHz. It reads 251 MHz at tt_027C_1v80 and 215 MHz at
+ss_085C_1v62, the least of the four locked corners, and the tail current
+stays within 11.92 and 12.04 times ib.
+
 Noise and linearity
 -------------------
 
