@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners signoff-record clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings signoff-record clean
 
 all: netlists
 
@@ -79,14 +79,11 @@ trim-yield-spread: setup netlists
 MIXER_CORNERS := tt_027C_1v80 ss_027C_1v80 ff_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98 \
 	ff_085C_1v62 ss_rclow_085C_1v62 ff_rchigh_n40C_1v98
 
-mixer-corners: setup netlists
+mixer-corners: setup netlists layouts
 	@mkdir -p runs
 	{ for corner in $(MIXER_CORNERS); do \
 		for bench in mixer mixer_headroom chain; do \
-			signoff sim benches/mixer_corners.toml $$bench --corner $$corner > /dev/null; \
-			echo "== $$bench $$corner"; \
-			grep -E '^[a-z_0-9]+ = ' build/signoff/mixer_corners.sim.$$bench/spec/$$bench/$$corner/run.log; \
-			cat build/signoff/mixer_corners.sim.$$bench/spec/$$bench/$$corner/post.log 2>/dev/null; \
+			bash benches/figures.sh benches/mixer_corners.toml $$bench $$corner; \
 		done; done; \
 	  signoff sim benches/mixer_corners.toml mixer --samples 8 > /dev/null; \
 	  for run in build/signoff/mixer_corners.sim.mixer/spec/mixer/*_sample_*; do \
@@ -94,10 +91,19 @@ mixer-corners: setup netlists
 		grep -E '^(conversion_gain_db|ib_mix_ua|if_offset_mv) = ' $$run/run.log; \
 	  done; \
 	  for bench in chain_noise iip3; do \
-		signoff sim benches/mixer_corners.toml $$bench --corner tt_027C_1v80 > /dev/null; \
-		echo "== $$bench tt_027C_1v80"; \
-		cat build/signoff/mixer_corners.sim.$$bench/spec/$$bench/tt_027C_1v80/post.log; \
+		bash benches/figures.sh benches/mixer_corners.toml $$bench tt_027C_1v80; \
 	  done; } 2>&1 | tee runs/mixer_corners.txt
+
+# each block's shortest bench at the slow cold corner and at the crossings of signoff/crossings.toml
+CROSSING_BENCHES := bias_dc lna_flatness s11 nf stability mixer headroom startup chain trim
+CROSSINGS := ff_085C_1v62 ss_rclow_085C_1v62 ff_rchigh_n40C_1v98
+
+crossings: setup netlists layouts
+	@mkdir -p runs
+	{ for bench in $(CROSSING_BENCHES); do \
+		bash benches/figures.sh signoff/plavro.toml $$bench ss_n40C_1v62; done; \
+	  for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		bash benches/figures.sh signoff/crossings.toml $$bench $$corner; done; done; } 2>&1 | tee runs/crossings.txt
 
 signoff-record: setup netlists
 	@mkdir -p runs
