@@ -18,7 +18,7 @@ W=360
 L=0.15
 nf=90
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
@@ -43,7 +43,7 @@ W=4
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
@@ -83,44 +83,3 @@ C {devices/lab_pin.sym} 160 430 0 1 {name=l15 sig_type=std_logic lab=load}
 N 100 400 60 400 {lab=vss}
 C {devices/lab_pin.sym} 60 400 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {11 in parallel, 11.8 ohm, 0.8 mA each} 220 392 0 0 0.25 0.25 {}
-T {estimated wire loads} 1900 200 0 0 0.5 0.5 {}
-C {devices/capa.sym} 2020 400 0 0 {name=Cwg
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-N 2020 370 2060 370 {lab=gate}
-C {devices/lab_pin.sym} 2060 370 0 1 {name=l17 sig_type=std_logic lab=gate}
-N 2020 430 2060 430 {lab=vss}
-C {devices/lab_pin.sym} 2060 430 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {gate route from the Lg pad} 2120 392 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2920 400 0 0 {name=Cws
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-N 2920 370 2960 370 {lab=source}
-C {devices/lab_pin.sym} 2960 370 0 1 {name=l19 sig_type=std_logic lab=source}
-N 2920 430 2960 430 {lab=vss}
-C {devices/lab_pin.sym} 2960 430 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {source strap to the Ls pad} 3020 392 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2020 700 0 0 {name=Cwc
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-N 2020 670 2060 670 {lab=casc}
-C {devices/lab_pin.sym} 2060 670 0 1 {name=l21 sig_type=std_logic lab=casc}
-N 2020 730 2060 730 {lab=vss}
-C {devices/lab_pin.sym} 2060 730 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {drain strap to the cascode array} 2120 692 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2920 700 0 0 {name=Cwl
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-N 2920 670 2960 670 {lab=load}
-C {devices/lab_pin.sym} 2960 670 0 1 {name=l23 sig_type=std_logic lab=load}
-N 2920 730 2960 730 {lab=vss}
-C {devices/lab_pin.sym} 2960 730 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {route to the Ld pad} 3020 692 0 0 0.25 0.25 {}
