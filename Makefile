@@ -109,7 +109,7 @@ clean:
 	rm -rf build
 
 # drawn cells, one magic script each; the gds stays in build/
-LAYOUTS := bias lna_core
+LAYOUTS := bias lna_core trim_dac
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layouts layout-pictures
