@@ -146,9 +146,9 @@ proc bank {ybase resistors tap} {
             via via1 $xh [expr {$y + $dy}] 0.26
             track $net 0 [expr {$xh + 0.3}] [expr {$y + $dy}]
         }
-        set y [expr {$y + 2.8}]
+        set y [expr {$y + 2.2}]
     }
-    return [tap [expr {$y - 1.0}] $xend {*}$tap]
+    return [tap [expr {$y - 0.7}] $xend {*}$tap]
 }
 
 # cascode unit of two fingers centred on (x, y): outer diffusions on casc, the middle one on
@@ -345,24 +345,43 @@ rect metal2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$xb2 + 0.61}]
 rect via2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$trunk(vdd) + 0.2}] [expr {$yb - 0.2}]
 lappend vias(vdd) [expr {$yb - 1.675}] [expr {$yb - 0.2}]
 
-# off-side mims beside the inverters and gate resistors, below the off row's tracks, with their
-# tops aligned
+# off-side mims beside the inverters and gate resistors, below the off row's tracks, in two rows
+# with bits 3 and 2 above; bits 1 and 0 reach their tracks on m4 lanes through the gap between
+# the rows and up past the right-hand side
 set cap(3) [device cap_mim_m3_1 w 21.75 l 21.75]
 set cap(2) [device cap_mim_m3_1 w 15.3 l 15.3]
 set cap(1) [device cap_mim_m3_1 w 10.8 l 10.8]
 set cap(0) [device cap_mim_m3_1 w 7.6 l 7.6]
 set capfix [device cap_mim_m3_1 w 30 l 30]
-set x [expr {$xperiph + 2.5}]
-set first 1
-foreach k {3 2 1 0} {
+set xoff [expr {$xperiph + 2.5}]
+set x $xoff
+foreach k {3 2} {
     lassign [dict get $geom($cap($k)) bbox] bx1 by1 bx2 by2
     set y [expr {$coff_top - ($by2 - $by1)}]
     lassign [mim $cap($k) $x $y 1] xp yc xr yr
     drop $xp $yc $level(goff$k)
-    if {$first} { plate_link $cap($k) $x $y; set xfirst $x; set first 0 }
+    if {$k == 3} { plate_link $cap($k) $x $y; set ygap_top $y }
     set x [expr {$xr + 1.5}]
 }
-rect metal3 $xfirst [expr {$coff_top - 2.0}] [expr {$x - 1.5}] $coff_top
+set xlane [expr {$x - 0.5}]
+set ygap [expr {$ygap_top - 2.6}]
+set x $xoff
+foreach k {1 0} lane {1.9 0.7} far {0.0 1.3} {
+    lassign [dict get $geom($cap($k)) bbox] bx1 by1 bx2 by2
+    set y [expr {$ygap - ($by2 - $by1)}]
+    lassign [mim $cap($k) $x $y 1] xp yc xr yr
+    set yl [expr {$ygap + $lane}]
+    set xl [expr {$xlane + $far}]
+    rect metal4 [expr {$xp - 0.5}] $yc [expr {$xp + 0.5}] [expr {$yl + 0.25}]
+    rect metal4 [expr {$xp - 0.5}] [expr {$yl - 0.25}] [expr {$xl + 0.5}] [expr {$yl + 0.25}]
+    drop $xl [expr {$yl - 0.25}] $level(goff$k)
+    set x [expr {$xr + 1.5}]
+    set ybottom $y
+}
+set x [expr {$xlane + 2.3}]
+rect metal3 $xoff [expr {$coff_top - 2.0}] [expr {$xlane - 1.0}] $coff_top
+rect metal3 $xoff [expr {$ygap - 2.0}] [expr {$xr - 0.1}] $ygap
+rect metal3 $xoff $ybottom [expr {$xoff + 2.0}] $coff_top
 
 # gate tracks and the row taps
 set xend_array [expr {$x0 + 46 * $pitch + 1.0}]
