@@ -420,6 +420,11 @@ foreach net $nets {
     set ys [lsort -real $vias($net)]
     rect metal3 [expr {$trunk($net) - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$trunk($net) + 0.2}] [expr {[lindex $ys end] + 0.3}]
 }
+foreach net {gfix gon0 gon1 gon2 gon3 goff0 goff1 goff2 goff3} {
+    set y [lindex [lsort -real $vias($net)] end]
+    box values [u [expr {$trunk($net) - 0.2}]] [u [expr {$y - 0.3}]] [u [expr {$trunk($net) + 0.2}]] [u [expr {$y + 0.3}]]
+    label $net FreeSans [u 0.3] 0 0 0 c metal3
+}
 foreach net {vdd vss trim0 trim1 trim2 trim3} {
     set ys [lsort -real $vias($net)]
     label_port $net metal3 [expr {$trunk($net) - 0.2}] [expr {[lindex $ys end] - 0.3}] [expr {$trunk($net) + 0.2}] [expr {[lindex $ys end] + 0.3}]
