@@ -1,4 +1,4 @@
-plavro nf breakdown: each device's share of the lna noise at codes 0, 8 and 15
+plavro nf breakdown, schematic only: each device's share of the lna noise at codes 0, 8 and 15
 .include spice/coil.spice
 .include spice/input_match.spice
 .include spice/plavro_lna.spice

@@ -85,10 +85,136 @@ tt_027C_1v80.
      - 1.50%
      - 1.49%
 
+The LNA core
+------------
+
+.. image:: layout_lna_core.png
+   :width: 320
+
+M1 is drawn as three rows of one 32-finger kit device each, with the
+diffusion shared between fingers. The 30 inner fingers of a row belong to M1,
+and the end finger on each side has its gate and both diffusions tied to the
+source, so LVS drops it. At L = 0.15 um the generator contacts the gates
+alternately above and below the fingers and leaves them apart, so each pad
+row is joined by a metal1 bar, one bar between each pair of rows, and the
+bars are hopped over the end fingers on metal2 to a metal2 spine at each end
+of the array. Each row has a drain strap on metal2 over the upper half of its
+fingers and a source strap over the lower half, and five metal3 stripes over
+the array gather them (source, drain, source, drain, source). The source
+stripes end on the source bus below the array and the drain stripes on the
+casc bus above it, so the source path to Ls is a few squares of metal3.
+
+The replica is the middle finger of a three-finger device beside the middle
+row, with a dummy finger on each side. Cp sits left of the array, its top
+plate on metal4 to the gate spine and its bottom plate on metal3 into the
+source bus. The substrate ring encloses M1 and the replica. RL is two mirrored
+rows of 5.73 um units that share the load bus between them, with vdd on the
+outer heads. The RL unit count and length and the Cp side are set at the top
+of the script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Unit
+     - Arrangement
+   * - M1
+     - nfet 4/0.15 finger
+     - three rows of 30 fingers in shared diffusion, a finger on the source at each row end
+   * - Mrep
+     - nfet 4/0.15 finger
+     - beside the middle row of M1, between a dummy on vss and a dummy on ib
+   * - RL
+     - res_high_po 5.73 by 1 um
+     - rows of 6 and 5, a dummy tied to vdd at each row end
+   * - Rb
+     - res_high_po 0.69 by 10 um
+     - beside the replica
+   * - Cp
+     - cap_mim_m3_1 7 by 7 um
+     - beside the gate spine
+
+The cell measures 49.6 by 38.0 um (1887 um2).
+
+The trim DAC
+------------
+
+.. image:: layout_trim_dac.png
+   :width: 320
+
+The fixed slice and the on side of every bit share one row of 8 um units,
+whose drains go to lna_out. The off sides, 7.1 um units with their drains on
+vdd, form a second row centred below it. Each unit is a two-finger kit device
+with its drain in the middle and casc on both outer diffusions. The two gate
+pads of a unit are joined by a loop of metal1 round its right side, which
+continues to the unit's own gate track, above the upper row or below the
+lower one. Over the upper row, lna_out runs on metal2 and metal3 across the
+drain half of the units, and casc on metal2 across the source half. The casc
+strap continues over the gap between the rows onto the source half of the
+lower row. vdd runs over the drain half of the lower row.
+
+Every group is placed symmetrically about the centre of its row, so that
+under a linear gradient along the row each group's centroid is the row's, and
+the steering law (W0 + code)/(W0 + 15) keeps its ratios. The single unit of
+bit 0 on lna_out cannot be centred in a row of 44 units, so it is drawn as its
+two fingers, one each side of the centre unit. A gradient across the rows
+scales every off unit alike, and 1% of it moves the law at code 0 by about
+0.03 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Unit
+     - Arrangement, positions counted from the centre of the row
+   * - Mfix, Mon1 to Mon3
+     - nfet 8/0.15 in two fingers
+     - row of 45 with a fixed unit at the centre: bit 3 at 4, 10, 15 and 20 on each side, bit 2 at 7 and 17, bit 1 at 12, the fixed slice elsewhere, a dummy at each end
+   * - Mon0
+     - nfet 4/0.15 finger
+     - one finger at 1 on each side
+   * - Moff0 to Moff3
+     - nfet 7.1/0.15 in two fingers
+     - row of 15: bit 0 at the centre, bit 3 at 1, 3, 5 and 7 on each side, bit 2 at 2 and 6, bit 1 at 4, a dummy at each end
+   * - Cfix, Con0 to Con3
+     - cap_mim_m3_1
+     - above the upper row's gate tracks, each dropped on metal4 to its own track
+   * - Coff0 to Coff3
+     - cap_mim_m3_1
+     - below the lower row's gate tracks, bits 1 and 0 reaching theirs on metal4 past the right-hand side
+   * - Rfix, Ron0 to Ron3, Roff0 to Roff3
+     - res_high_po 0.69 by 20 um
+     - stacked bank, a dummy at each end
+   * - inverters
+     - nfet 0.42/0.15, pfet 1/0.15
+     - one row of each, a dummy at each end
+
+The bottom plates of each group of MIMs are joined on metal3 and taken to the
+vss trunk on metal4. The inverters, gate resistors and trunks are drawn as in
+the bias cell. The cell measures 98.9 by 121.9 um (12056 um2).
+
+Wiring capacitance
+------------------
+
+The table gives the wiring capacitance that the extraction adds to the RF
+nets of both cells, from build/extracted after ``signoff extract``. Most of it
+lies between the metal1 strips of neighbouring fingers, drain against source,
+which the schematic's devices do not model.
+
+=========  ========  ==============================================
+Net        Total     Largest parts
+=========  ========  ==============================================
+gate       50.8 fF   22.5 fF to source, 15.8 fF to vss, 12.4 fF to casc
+casc       98.1 fF   83.0 fF to source, 12.4 fF to gate (lna_core)
+casc       188.4 fF  82.3 fF to lna_out, 36.0 fF to gfix, 24.3 fF to vdd (trim_dac)
+lna_out    105.4 fF  82.3 fF to casc, 12.2 fF to gfix, 5.7 fF to vss
+source     116.1 fF  83.0 fF to casc, 22.5 fF to gate, 9.6 fF to vss
+=========  ========  ==============================================
+
 Traps
 -----
 
-These were met while drawing the bias cell.
+These were met while drawing the bias, LNA core and trim DAC cells.
 
 - The xschem symbols write ``nrd = nrs = 0.29/W``, while Magic's extraction
   writes none and the kit's models used by signoff then take ``0.14/W`` at
@@ -112,3 +238,18 @@ These were met while drawing the bias cell.
   device with ``nf``. Nets that LVS cannot tell apart, such as the four
   cascode nodes of the core, keep layout names in the extracted netlist, so a
   net that a bench probes is given a unique role or a label.
+- With L = 0.15 um and more than one finger, the kit's generator contacts the
+  gates alternately above and below the fingers and does not join them. The
+  script joins them.
+- Painting via2 over an area that holds via1 replaces the via1, because Magic
+  does not stack contacts painted on each other. The via2 columns of the
+  lna_out strap sit between the via1 columns.
+- A via1 column painted over a device's 0.23 um strip needs metal1 0.05 um
+  past its ends, or Magic reports via.5a.
+- The bottom plate of a MIM must be 1.2 um from other metal3 (capm.2b in the
+  KLayout deck) and its capm 1.34 um (capm.11 in Magic). Via stacks onto the
+  gate tracks are kept 1.5 um from the plates.
+- Metal4 wider than 3 um, such as a MIM's top plate, needs 0.4 um to other
+  metal4 (m4.5b).
+- Where a vertical tap strip crosses a horizontal one, their contact arrays
+  come too close, so the vertical strip's contacts stop short of the crossing.
