@@ -155,7 +155,7 @@ proc bank {ybase resistors tap} {
 # its drain net; both gate pads joined by a loop of metal1 round its right side, which runs on
 # to the gate track at ytrack
 proc unit {cell x y drain gate ytrack} {
-    global geom
+    global geom strap_edge
     set g $geom($cell)
     lassign [dict get $g diff] dx1 dy1 dx2 dy2
     lassign [dict get $g gate] gx1 gy1 gx2 gy2
@@ -177,8 +177,8 @@ proc unit {cell x y drain gate ytrack} {
         set xj [expr {$xs + $j * $pitch}]
         set on_drain [expr {$j % 2 == 1}]
         set upper [expr {$on_drain == ($drain eq "out")}]
-        set y1 [expr {$upper ? $y + 0.25 : $y - $half + 0.15}]
-        set y2 [expr {$upper ? $y + $half - 0.15 : $y - 0.25}]
+        set y1 [expr {$upper ? $y + $strap_edge + 0.05 : $y - $half + 0.15}]
+        set y2 [expr {$upper ? $y + $half - 0.15 : $y - $strap_edge - 0.05}]
         rect metal1 [expr {$xj - 0.13}] [expr {$y1 - 0.05}] [expr {$xj + 0.13}] [expr {$y2 + 0.05}]
         rect via1 [expr {$xj - 0.13}] $y1 [expr {$xj + 0.13}] $y2
     }
@@ -245,9 +245,14 @@ set i 0
 foreach net $nets { set trunk($net) [expr {0.5 + 0.75 * $i}]; incr i }
 set xstart [expr {$trunk(goff3) + 1.8}]
 
-set on [device nfet_01v8 w 4 l 0.15 nf 2 topc 1 botc 1]
-set off [device nfet_01v8 w 3.55 l 0.15 nf 2 topc 1 botc 1]
-set halfunit [device nfet_01v8 w 4 l 0.15 nf 1 topc 1 botc 0]
+# metal1 only over the half of each diffusion that carries its via1 column: full strips put
+# 80 fF between lna_out and casc, and that capacitive divider with ld made the output
+# negative-resistance near 20 GHz
+set on [device nfet_01v8 w 4 l 0.15 nf 2 topc 1 botc 1 viasrc -50 viadrn +50]
+set off [device nfet_01v8 w 3.55 l 0.15 nf 2 topc 1 botc 1 viasrc +50 viadrn -50]
+set halfunit [device nfet_01v8 w 4 l 0.15 nf 1 topc 1 botc 0 viasrc -50 viadrn +50]
+set on_dummy [device nfet_01v8 w 4 l 0.15 nf 2 topc 1 botc 1]
+set off_dummy [device nfet_01v8 w 3.55 l 0.15 nf 2 topc 1 botc 1]
 set pn [device pfet_01v8 w 1 l 0.15 nf 1 topc 1 botc 0]
 set nn [device nfet_01v8 w 0.42 l 0.15 nf 1 topc 1 botc 0]
 set rg [device res_high_po_0p69 w 0.69 l 20]
@@ -283,6 +288,7 @@ rect nwell [expr {$xstart - 1.5}] $nwell_bottom [expr {$xend + 0.5}] [expr {$yto
 # Each bit is spread symmetrically about the centre, so its share holds under a gradient, and
 # the one unit of bit 0 on lna_out is split into its two fingers either side of the centre.
 set pitch 1.7
+set strap_edge 0.5
 set x0 [expr {$xstart + 1.0}]
 set upper [lrepeat 23 gfix]
 foreach p {4 10 15 20} { lset upper $p gon3 }
@@ -318,12 +324,12 @@ for {set p -22} {$p <= 22} {incr p} {
         unit $on $x $ya out $gate $level($gate)
     }
 }
-foreach p {-23 23} { unit $on [expr {$x0 + ($center + $p) * $pitch}] $ya out vss $ytap_high }
+foreach p {-23 23} { unit $on_dummy [expr {$x0 + ($center + $p) * $pitch}] $ya out vss $ytap_high }
 for {set p -7} {$p <= 7} {incr p} {
     set gate [lindex $lower [expr {abs($p)}]]
     unit $off [expr {$x0 + ($center + $p) * $pitch}] $yb vdd $gate $level($gate)
 }
-foreach p {-8 8} { unit $off [expr {$x0 + ($center + $p) * $pitch}] $yb vdd vss $ytap_low }
+foreach p {-8 8} { unit $off_dummy [expr {$x0 + ($center + $p) * $pitch}] $yb vdd vss $ytap_low }
 
 # lna_out strap over the upper row, casc over the lower half of it and the upper half of the
 # off row, vdd over the lower half of the off row
@@ -331,19 +337,19 @@ set xa1 [expr {$x0 + $pitch}]
 set xa2 [expr {$x0 + 45 * $pitch}]
 set xb1 [expr {$x0 + ($center - 7) * $pitch}]
 set xb2 [expr {$x0 + ($center + 7) * $pitch}]
-rect metal2 [expr {$xa1 - 0.61}] [expr {$ya + 0.2}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
-rect metal3 [expr {$xa1 - 0.61}] [expr {$ya + 0.2}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
+rect metal2 [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
+rect metal3 [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
 for {set p -22} {$p < 22} {incr p} {
     set x [expr {$x0 + ($center + $p) * $pitch + 0.845}]
-    rect via2 [expr {$x - 0.14}] [expr {$ya + 0.25}] [expr {$x + 0.14}] [expr {$ya + 1.85}]
+    rect via2 [expr {$x - 0.14}] [expr {$ya + $strap_edge + 0.05}] [expr {$x + 0.14}] [expr {$ya + 1.85}]
 }
-label_port out metal3 [expr {$xa1 - 0.61}] [expr {$ya + 0.2}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
-rect metal2 [expr {$xa1 - 0.61}] [expr {$ya - 1.9}] [expr {$xa2 + 0.61}] [expr {$ya - 0.2}]
-rect metal2 [expr {$xb1 - 0.61}] [expr {$yb + 0.2}] [expr {$xb2 + 0.61}] [expr {$ya - 0.2}]
-label_port casc metal2 [expr {$xb1 - 0.61}] [expr {$yb + 0.2}] [expr {$xb2 + 0.61}] [expr {$ya - 0.2}]
-rect metal2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$xb2 + 0.61}] [expr {$yb - 0.2}]
-rect via2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$trunk(vdd) + 0.2}] [expr {$yb - 0.2}]
-lappend vias(vdd) [expr {$yb - 1.675}] [expr {$yb - 0.2}]
+label_port out metal3 [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
+rect metal2 [expr {$xa1 - 0.61}] [expr {$ya - 1.9}] [expr {$xa2 + 0.61}] [expr {$ya - $strap_edge}]
+rect metal2 [expr {$xb1 - 0.61}] [expr {$yb + $strap_edge}] [expr {$xb2 + 0.61}] [expr {$ya - $strap_edge}]
+label_port casc metal2 [expr {$xb1 - 0.61}] [expr {$yb + $strap_edge}] [expr {$xb2 + 0.61}] [expr {$ya - $strap_edge}]
+rect metal2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$xb2 + 0.61}] [expr {$yb - $strap_edge}]
+rect via2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$trunk(vdd) + 0.2}] [expr {$yb - $strap_edge}]
+lappend vias(vdd) [expr {$yb - 1.675}] [expr {$yb - $strap_edge}]
 
 # off-side mims beside the inverters and gate resistors, below the off row's tracks, in two rows
 # with bits 3 and 2 above; bits 1 and 0 reach their tracks on m4 lanes through the gap between
