@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners signoff-record clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners lna-layout signoff-record clean
 
 all: netlists
 
@@ -98,6 +98,17 @@ mixer-corners: setup netlists
 		echo "== $$bench tt_027C_1v80"; \
 		cat build/signoff/mixer_corners.sim.$$bench/spec/$$bench/tt_027C_1v80/post.log; \
 	  done; } 2>&1 | tee runs/mixer_corners.txt
+
+# the lna benches on the schematic and on the extracted lna_core and trim_dac
+LNA_LAYOUT_BENCHES := lna_flatness s11 nf stability gain_law lna_headroom
+
+lna-layout: setup netlists layouts
+	@mkdir -p runs
+	{ for corner in tt_027C_1v80 ss_085C_1v62; do \
+		for bench in $(LNA_LAYOUT_BENCHES); do \
+			signoff sim benches/lna_layout.toml $$bench --corner $$corner --schematic | grep "^$$bench " | sed 's/^/schematic /'; \
+			signoff sim benches/lna_layout.toml $$bench --corner $$corner | grep "^$$bench " | sed 's/^/extracted /'; \
+		done; done; } 2>&1 | tee runs/lna_layout.txt
 
 signoff-record: setup netlists
 	@mkdir -p runs

@@ -145,12 +145,13 @@ The trim DAC
 The fixed slice and the on side of every bit share one row of 8 um units,
 whose drains go to lna_out. The off sides, 7.1 um units with their drains on
 vdd, form a second row centred below it. Each unit is a two-finger kit device
-with its drain in the middle and casc on both outer diffusions. The two gate
-pads of a unit are joined by a loop of metal1 round its right side, which
+with its drain in the middle and casc on both outer diffusions, with metal1
+only over the half of each diffusion that carries its via1 column. The two
+gate pads of a unit are joined by a loop of metal1 round its right side, which
 continues to the unit's own gate track, above the upper row or below the
 lower one. Over the upper row, lna_out runs on metal2 and metal3 across the
-drain half of the units, and casc on metal2 across the source half. The casc
-strap continues over the gap between the rows onto the source half of the
+drain half of the units, and casc on metal2 across the source half, 1 um
+apart. The casc strap continues over the gap between the rows onto the source half of the
 lower row. vdd runs over the drain half of the lower row.
 
 Every group is placed symmetrically about the centre of its row, so that
@@ -197,19 +198,116 @@ Wiring capacitance
 ------------------
 
 The table gives the wiring capacitance that the extraction adds to the RF
-nets of both cells, from build/extracted after ``signoff extract``. Most of it
-lies between the metal1 strips of neighbouring fingers, drain against source,
+nets of both cells (build/extracted after ``signoff extract``). Most of it
+lies between neighbouring diffusion strips of a device, drain against source,
 which the schematic's devices do not model.
 
-=========  ========  ==============================================
-Net        Total     Largest parts
-=========  ========  ==============================================
-gate       50.8 fF   22.5 fF to source, 15.8 fF to vss, 12.4 fF to casc
-casc       98.1 fF   83.0 fF to source, 12.4 fF to gate (lna_core)
-casc       188.4 fF  82.3 fF to lna_out, 36.0 fF to gfix, 24.3 fF to vdd (trim_dac)
-lna_out    105.4 fF  82.3 fF to casc, 12.2 fF to gfix, 5.7 fF to vss
-source     116.1 fF  83.0 fF to casc, 22.5 fF to gate, 9.6 fF to vss
-=========  ========  ==============================================
+=======================  ========  ==================================================
+Net                      Total     Largest parts
+=======================  ========  ==================================================
+gate (lna_core)          50.8 fF   22.5 fF to source, 15.8 fF to vss, 12.4 fF to casc
+source (lna_core)        116.1 fF  83.0 fF to casc, 22.5 fF to gate, 9.6 fF to vss
+casc (lna_core)          98.1 fF   83.0 fF to source, 12.4 fF to gate
+casc (trim_dac)          109.0 fF  38.4 fF to lna_out, 25.1 fF to gfix, 11.5 fF to vdd
+lna_out (trim_dac)       69.9 fF   38.4 fF to casc, 17.8 fF to gfix, 5.7 fF to vss
+=======================  ========  ==================================================
+
+The lna_out to casc part sets the LNA's stability near 20 GHz. casc is held
+low by the cascodes' sources, so this capacitance and the one from casc to
+ground form a divider that feeds lna_out back to the cascode sources, and with
+Ld it gives lna_out a negative real part. With metal1 over the full height of
+every strip it was 82 fF and mu fell to 0.987 at ss_085C_1v62. Trimming the
+metal1 to the via halves and parting the straps brought it to 38 fF.
+
+The LNA on the extracted cells
+------------------------------
+
+``make lna-layout`` runs the LNA benches twice at each corner: with every cell
+as its schematic, and with every drawn cell that has a layout (the bias cell
+too) as its extracted netlist. The figures below are from runs/lna_layout.txt.
+Flatness, S11 and the noise figure are the worst over every code from 3 to
+5 GHz, mu is the least over codes 0, 7, 8 and 15 from 0.1 to 20 GHz, and the
+steps, law deviation and range are at 4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80, schematic
+     - tt_027C_1v80, extracted
+     - ss_085C_1v62, schematic
+     - ss_085C_1v62, extracted
+   * - flatness
+     - 0.945 dB
+     - 0.932 dB
+     - 0.783 dB
+     - 0.956 dB
+   * - S11
+     - -10.89 dB
+     - -9.87 dB
+     - -11.45 dB
+     - -10.42 dB
+   * - noise figure
+     - 5.61 dB
+     - 5.59 dB
+     - 6.40 dB
+     - 6.71 dB
+   * - stability mu
+     - 1.156
+     - 1.062
+     - 1.131
+     - 1.043
+   * - gain at 4 GHz, code 8
+     - 10.81 dB
+     - 10.60 dB
+     - 10.02 dB
+     - 9.53 dB
+   * - smallest and largest step
+     - 0.225, 0.290 dB
+     - 0.222, 0.287 dB
+     - 0.207, 0.283 dB
+     - 0.205, 0.281 dB
+   * - law deviation
+     - 0.129 dB
+     - 0.104 dB
+     - 0.054 dB
+     - 0.081 dB
+   * - range about code 8
+     - -2.14, +1.63 dB
+     - -2.10, +1.61 dB
+     - -2.06, +1.53 dB
+     - -2.03, +1.51 dB
+   * - LNA current
+     - 8.69 mA
+     - 8.69 mA
+     - 7.63 mA
+     - 7.40 mA
+   * - lna_out at code 15
+     - 1.672 V
+     - 1.672 V
+     - 1.494 V
+     - 1.498 V
+   * - M1 Vds - Vdsat
+     - 0.746 V
+     - 0.746 V
+     - 0.541 V
+     - 0.543 V
+   * - cascode Vds - Vdsat
+     - 0.694 V
+     - 0.694 V
+     - 0.675 V
+     - 0.678 V
+
+At tt_027C_1v80 the operating point is the same, and the changes come from
+the wiring capacitance. The 38 fF that the gate gains to source and vss adds
+to the third resonator's capacitance, which costs 1 dB of S11. The lna_out
+capacitance costs 0.2 dB of gain, and the lna_out to casc coupling lowers mu.
+At ss_085C_1v62 the LNA current is also 3% lower on the layout (see the trap
+on the corner threshold shift below). A scratch schematic run there with M1
+written as 90 separate fingers gave the layout's 7.41 mA with 10.01 dB of gain
+and a 6.34 dB noise figure, so the current does not explain the 0.5 dB of gain
+and 0.3 dB of noise figure lost on the layout. That loss comes with the wiring
+capacitance, of which casc gains 207 fF over both cells.
 
 Traps
 -----
@@ -253,3 +351,11 @@ These were met while drawing the bias, LNA core and trim DAC cells.
   metal4 (m4.5b).
 - Where a vertical tap strip crosses a horizontal one, their contact arrays
   come too close, so the vertical strip's contacts stop short of the crossing.
+- The kit scales a corner's threshold shift by (0.035 x 7/w + 0.965), with w
+  the instance's whole width. A device written with nf in the schematic takes
+  the factor of its total width, while its drawn fingers are extracted as
+  separate 4 um devices and take a larger one. M1 (W = 360, nf = 90) therefore
+  mirrors the replica differently on the schematic and on the layout: the
+  LNA current in lna_headroom is 7.63 mA on the schematic and 7.40 mA with the
+  extracted cells at ss_085C_1v62, 5.18 and 4.97 mA at ss_n40C_1v62, 10.18
+  and 10.52 mA at ff_n40C_1v98, and equal at tt_027C_1v80.
