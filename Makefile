@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings signoff-record clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout signoff-record clean
 
 all: netlists
 
@@ -105,6 +105,17 @@ crossings: setup netlists layouts
 	  for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		bash benches/figures.sh signoff/crossings.toml $$bench $$corner; done; done; } 2>&1 | tee runs/crossings.txt
 
+# the lna benches on the schematic and on the extracted lna_core and trim_dac
+LNA_LAYOUT_BENCHES := lna_flatness s11 nf stability gain_law lna_headroom
+
+lna-layout: setup netlists layouts
+	@mkdir -p runs
+	{ for corner in tt_027C_1v80 ss_085C_1v62; do \
+		for bench in $(LNA_LAYOUT_BENCHES); do \
+			signoff sim benches/lna_layout.toml $$bench --corner $$corner --schematic | grep "^$$bench " | sed 's/^/schematic /'; \
+			signoff sim benches/lna_layout.toml $$bench --corner $$corner | grep "^$$bench " | sed 's/^/extracted /'; \
+		done; done; } 2>&1 | tee runs/lna_layout.txt
+
 signoff-record: setup netlists
 	@mkdir -p runs
 	signoff run signoff/plavro.toml 2>&1 | tee runs/signoff_run.txt
@@ -115,7 +126,7 @@ clean:
 	rm -rf build
 
 # drawn cells, one magic script each; the gds stays in build/
-LAYOUTS := bias gilbert_core
+LAYOUTS := bias gilbert_core lna_core trim_dac
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layouts layout-pictures

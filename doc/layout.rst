@@ -85,6 +85,230 @@ tt_027C_1v80.
      - 1.50%
      - 1.49%
 
+The LNA core
+------------
+
+.. image:: layout_lna_core.png
+   :width: 320
+
+M1 is drawn as three rows of one 32-finger kit device each, with the
+diffusion shared between fingers. The 30 inner fingers of a row belong to M1,
+and the end finger on each side has its gate and both diffusions tied to the
+source, so LVS drops it. At L = 0.15 um the generator contacts the gates
+alternately above and below the fingers and leaves them apart, so each pad
+row is joined by a metal1 bar, one bar between each pair of rows, and the
+bars are hopped over the end fingers on metal2 to a metal2 spine at each end
+of the array. Each row has a drain strap on metal2 over the upper half of its
+fingers and a source strap over the lower half, and five metal3 stripes over
+the array gather them (source, drain, source, drain, source). The source
+stripes end on the source bus below the array and the drain stripes on the
+casc bus above it, so the source path to Ls is a few squares of metal3.
+
+The replica is the middle finger of a three-finger device beside the middle
+row, with a dummy finger on each side. Cp sits left of the array, its top
+plate on metal4 to the gate spine and its bottom plate on metal3 into the
+source bus. The substrate ring encloses M1 and the replica. RL is two mirrored
+rows of 5.73 um units that share the load bus between them, with vdd on the
+outer heads. The RL unit count and length and the Cp side are set at the top
+of the script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Unit
+     - Arrangement
+   * - M1
+     - nfet 4/0.15 finger
+     - three rows of 30 fingers in shared diffusion, a finger on the source at each row end
+   * - Mrep
+     - nfet 4/0.15 finger
+     - beside the middle row of M1, between a dummy on vss and a dummy on ib
+   * - RL
+     - res_high_po 5.73 by 1 um
+     - rows of 6 and 5, a dummy tied to vdd at each row end
+   * - Rb
+     - res_high_po 0.69 by 10 um
+     - beside the replica
+   * - Cp
+     - cap_mim_m3_1 7 by 7 um
+     - beside the gate spine
+
+The cell measures 49.6 by 38.0 um (1887 um2).
+
+The trim DAC
+------------
+
+.. image:: layout_trim_dac.png
+   :width: 320
+
+The fixed slice and the on side of every bit share one row of 8 um units,
+whose drains go to lna_out. The off sides, 7.1 um units with their drains on
+vdd, form a second row centred below it. Each unit is a two-finger kit device
+with its drain in the middle and casc on both outer diffusions, with metal1
+only over the half of each diffusion that carries its via1 column. The two
+gate pads of a unit are joined by a loop of metal1 round its right side, which
+continues to the unit's own gate track, above the upper row or below the
+lower one. Over the upper row, lna_out runs on metal2 and metal3 across the
+drain half of the units, and casc on metal2 across the source half, 1 um
+apart. The casc strap continues over the gap between the rows onto the source half of the
+lower row. vdd runs over the drain half of the lower row.
+
+Every group is placed symmetrically about the centre of its row, so that
+under a linear gradient along the row each group's centroid is the row's, and
+the steering law (W0 + code)/(W0 + 15) keeps its ratios. The single unit of
+bit 0 on lna_out cannot be centred in a row of 44 units, so it is drawn as its
+two fingers, one each side of the centre unit. A gradient across the rows
+scales every off unit alike, and 1% of it moves the law at code 0 by about
+0.03 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Unit
+     - Arrangement, positions counted from the centre of the row
+   * - Mfix, Mon1 to Mon3
+     - nfet 8/0.15 in two fingers
+     - row of 45 with a fixed unit at the centre: bit 3 at 4, 10, 15 and 20 on each side, bit 2 at 7 and 17, bit 1 at 12, the fixed slice elsewhere, a dummy at each end
+   * - Mon0
+     - nfet 4/0.15 finger
+     - one finger at 1 on each side
+   * - Moff0 to Moff3
+     - nfet 7.1/0.15 in two fingers
+     - row of 15: bit 0 at the centre, bit 3 at 1, 3, 5 and 7 on each side, bit 2 at 2 and 6, bit 1 at 4, a dummy at each end
+   * - Cfix, Con0 to Con3
+     - cap_mim_m3_1
+     - above the upper row's gate tracks, each dropped on metal4 to its own track
+   * - Coff0 to Coff3
+     - cap_mim_m3_1
+     - below the lower row's gate tracks, bits 1 and 0 reaching theirs on metal4 past the right-hand side
+   * - Rfix, Ron0 to Ron3, Roff0 to Roff3
+     - res_high_po 0.69 by 20 um
+     - stacked bank, a dummy at each end
+   * - inverters
+     - nfet 0.42/0.15, pfet 1/0.15
+     - one row of each, a dummy at each end
+
+The bottom plates of each group of MIMs are joined on metal3 and taken to the
+vss trunk on metal4. The inverters, gate resistors and trunks are drawn as in
+the bias cell. The cell measures 98.9 by 121.9 um (12056 um2).
+
+Wiring capacitance
+------------------
+
+The table gives the wiring capacitance that the extraction adds to the RF
+nets of both cells (build/extracted after ``signoff extract``). Most of it
+lies between neighbouring diffusion strips of a device, drain against source,
+which the schematic's devices do not model.
+
+=======================  ========  ==================================================
+Net                      Total     Largest parts
+=======================  ========  ==================================================
+gate (lna_core)          50.8 fF   22.5 fF to source, 15.8 fF to vss, 12.4 fF to casc
+source (lna_core)        116.1 fF  83.0 fF to casc, 22.5 fF to gate, 9.6 fF to vss
+casc (lna_core)          98.1 fF   83.0 fF to source, 12.4 fF to gate
+casc (trim_dac)          109.0 fF  38.4 fF to lna_out, 25.1 fF to gfix, 11.5 fF to vdd
+lna_out (trim_dac)       69.9 fF   38.4 fF to casc, 17.8 fF to gfix, 5.7 fF to vss
+=======================  ========  ==================================================
+
+The lna_out to casc part sets the LNA's stability near 20 GHz. casc is held
+low by the cascodes' sources, so this capacitance and the one from casc to
+ground form a divider that feeds lna_out back to the cascode sources, and with
+Ld it gives lna_out a negative real part. With metal1 over the full height of
+every strip it was 82 fF and mu fell to 0.987 at ss_085C_1v62. Trimming the
+metal1 to the via halves and parting the straps brought it to 38 fF.
+
+The LNA on the extracted cells
+------------------------------
+
+``make lna-layout`` runs the LNA benches twice at each corner: with every cell
+as its schematic, and with every drawn cell that has a layout (the bias cell
+too) as its extracted netlist. The figures below are from runs/lna_layout.txt.
+Flatness, S11 and the noise figure are the worst over every code from 3 to
+5 GHz, mu is the least over codes 0, 7, 8 and 15 from 0.1 to 20 GHz, and the
+steps, law deviation and range are at 4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80, schematic
+     - tt_027C_1v80, extracted
+     - ss_085C_1v62, schematic
+     - ss_085C_1v62, extracted
+   * - flatness
+     - 0.945 dB
+     - 0.932 dB
+     - 0.783 dB
+     - 0.956 dB
+   * - S11
+     - -10.89 dB
+     - -9.87 dB
+     - -11.45 dB
+     - -10.42 dB
+   * - noise figure
+     - 5.61 dB
+     - 5.59 dB
+     - 6.40 dB
+     - 6.71 dB
+   * - stability mu
+     - 1.156
+     - 1.062
+     - 1.131
+     - 1.043
+   * - gain at 4 GHz, code 8
+     - 10.81 dB
+     - 10.60 dB
+     - 10.02 dB
+     - 9.53 dB
+   * - smallest and largest step
+     - 0.225, 0.290 dB
+     - 0.222, 0.287 dB
+     - 0.207, 0.283 dB
+     - 0.205, 0.281 dB
+   * - law deviation
+     - 0.129 dB
+     - 0.104 dB
+     - 0.054 dB
+     - 0.081 dB
+   * - range about code 8
+     - -2.14, +1.63 dB
+     - -2.10, +1.61 dB
+     - -2.06, +1.53 dB
+     - -2.03, +1.51 dB
+   * - LNA current
+     - 8.69 mA
+     - 8.69 mA
+     - 7.63 mA
+     - 7.40 mA
+   * - lna_out at code 15
+     - 1.672 V
+     - 1.672 V
+     - 1.494 V
+     - 1.498 V
+   * - M1 Vds - Vdsat
+     - 0.746 V
+     - 0.746 V
+     - 0.541 V
+     - 0.543 V
+   * - cascode Vds - Vdsat
+     - 0.694 V
+     - 0.694 V
+     - 0.675 V
+     - 0.678 V
+
+At tt_027C_1v80 the operating point is the same, and the changes come from
+the wiring capacitance. The 38 fF that the gate gains to source and vss adds
+to the third resonator's capacitance, which costs 1 dB of S11. The lna_out
+capacitance costs 0.2 dB of gain, and the lna_out to casc coupling lowers mu.
+At ss_085C_1v62 the LNA current is also 3% lower on the layout (see the trap
+on the corner threshold shift below). A scratch schematic run there with M1
+written as 90 separate fingers gave the layout's 7.41 mA with 10.01 dB of gain
+and a 6.34 dB noise figure, so the current does not explain the 0.5 dB of gain
+and 0.3 dB of noise figure lost on the layout. That loss comes with the wiring
+capacitance, of which casc gains 207 fF over both cells.
+
 Gilbert core
 ------------
 
@@ -138,7 +362,7 @@ The cell measures 113.9 by 91.0 um (10363 um2).
 Traps
 -----
 
-These were met while drawing the bias cell and the Gilbert core.
+These were met while drawing the bias, Gilbert core, LNA core and trim DAC cells.
 
 - The xschem symbols write ``nrd = nrs = 0.29/W``, while Magic's extraction
   writes none and the kit's models used by signoff then take ``0.14/W`` at
@@ -160,14 +384,36 @@ These were met while drawing the bias cell and the Gilbert core.
   probes. The mixer and headroom testbenches read gm and Vdsat of the RF pair
   from one finger of their own, held by voltage-controlled sources at the
   terminal voltages of MRFP or MRFN.
+- Units of one device in parallel are matched by LVS against one schematic
+  device with ``nf``. Nets that LVS cannot tell apart, such as the four
+  cascode nodes of the core, keep layout names in the extracted netlist, so a
+  net that a bench probes is given a unique role or a label.
+- With L = 0.15 um and more than one finger, the kit's generator contacts the
+  gates alternately above and below the fingers and does not join them. The
+  script joins them. The 0.15 um devices of the Gilbert core are
+  single fingers for the same reason.
+- Painting via2 over an area that holds via1 replaces the via1, because Magic
+  does not stack contacts painted on each other. The via2 columns of the
+  lna_out strap sit between the via1 columns.
+- A via1 column painted over a device's 0.23 um strip needs metal1 0.05 um
+  past its ends, or Magic reports via.5a.
+- The bottom plate of a MIM must be 1.2 um from other metal3 (capm.2b in the
+  KLayout deck) and its capm 1.34 um (capm.11 in Magic). Via stacks onto the
+  gate tracks are kept 1.5 um from the plates.
+- Metal4 wider than 3 um, such as a MIM's top plate, needs 0.4 um to other
+  metal4 (m4.5b).
+- Where a vertical tap strip crosses a horizontal one, their contact arrays
+  come too close, so the vertical strip's contacts stop short of the crossing.
+- The kit scales a corner's threshold shift by (0.035 x 7/w + 0.965), with w
+  the instance's whole width. A device written with nf in the schematic takes
+  the factor of its total width, while its drawn fingers are extracted as
+  separate 4 um devices and take a larger one. M1 (W = 360, nf = 90) therefore
+  mirrors the replica differently on the schematic and on the layout: the
+  LNA current in lna_headroom is 7.63 mA on the schematic and 7.40 mA with the
+  extracted cells at ss_085C_1v62, 5.18 and 4.97 mA at ss_n40C_1v62, 10.18
+  and 10.52 mA at ff_n40C_1v98, and equal at tt_027C_1v80.
 - Magic's MOSFET generator takes ``w`` as the width of one finger, while the
   schematic's W is the total.
-- With L = 0.15 um and more than one finger, the generator alternates the
-  gate contacts between the top and the bottom of the fingers, where a source
-  or drain strip dropped to its track would short them. The 0.15 um devices
-  of the Gilbert core are single fingers.
-- The generator leaves the gate contacts of a multi-finger device apart. A
-  metal1 bar over them joins the fingers.
 - A multi-finger nfet_01v8 instance does not simulate like the same fingers
   apart, and the kit's model scales its corner threshold shift by the
   instance width. At 0.9 V on gate and drain, W = 48 um with nf = 16 carries
@@ -179,7 +425,3 @@ These were met while drawing the bias cell and the Gilbert core.
   res_high_po. At 0.35 um width and 10.5 um length the per-width model reads
   11% higher at tt, 27 C. A drawn cell's schematic uses the per-width symbols,
   and 6 um is no width of the kit.
-- Units of one device in parallel are matched by LVS against one schematic
-  device with ``nf``. Nets that LVS cannot tell apart, such as the four
-  cascode nodes of the core, keep layout names in the extracted netlist, so a
-  net that a bench probes is given a unique role or a label.
