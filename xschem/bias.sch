@@ -244,9 +244,9 @@ C {devices/lab_pin.sym} 140 700 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {r1, eight units of the r2 size in parallel, so its mismatch stays under 0.2%} 340 692 0 0 0.25 0.25 {}
 T {pmos mirrors} 960 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3
-W=32
+W=128
 L=1
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,7 +265,7 @@ N 1060 -30 1100 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l46 sig_type=std_logic lab=vdd}
 N 1060 0 1100 0 {lab=vdd}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {feeds m1} 1180 -8 0 0 0.25 0.25 {}
+T {feeds m1, sixteen 8/1 units} 1180 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M3C
 W=128
 L=1
@@ -290,9 +290,9 @@ N 1480 0 1520 0 {lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {self-cascode of m3} 1600 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 140 0 0 {name=M4
-W=32
+W=128
 L=1
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ N 1060 110 1100 110 {lab=vdd}
 C {devices/lab_pin.sym} 1100 110 0 1 {name=l54 sig_type=std_logic lab=vdd}
 N 1060 140 1100 140 {lab=vdd}
 C {devices/lab_pin.sym} 1100 140 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {mirror diode} 1180 132 0 0 0.25 0.25 {}
+T {mirror diode, sixteen 8/1 units under a self-cascode of sixteen: at this density vdd - vpg leaves mk2 in saturation at 1.62 V, 85 C and the low resistor corner} 1180 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 140 0 0 {name=M4C
 W=128
 L=1
@@ -336,9 +336,9 @@ N 1480 140 1520 140 {lab=vdd}
 C {devices/lab_pin.sym} 1520 140 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {self-cascode of m4} 1600 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 280 0 0 {name=M5
-W=32
+W=128
 L=1
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -357,7 +357,7 @@ N 1060 250 1100 250 {lab=vdd}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l62 sig_type=std_logic lab=vdd}
 N 1060 280 1100 280 {lab=vdd}
 C {devices/lab_pin.sym} 1100 280 0 1 {name=l63 sig_type=std_logic lab=vdd}
-T {ib_lna source} 1180 272 0 0 0.25 0.25 {}
+T {ib_lna source, all constant-gm, 1:1 with m4: a quarter ir-constant share made every corner's drift worse} 1180 272 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 280 0 0 {name=M5C
 W=128
 L=1
@@ -382,9 +382,9 @@ N 1480 280 1520 280 {lab=vdd}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l67 sig_type=std_logic lab=vdd}
 T {self-cascode of m5} 1600 272 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 420 0 0 {name=M6
-W=32
+W=48
 L=1
-nf=4
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -403,11 +403,11 @@ N 1060 390 1100 390 {lab=vdd}
 C {devices/lab_pin.sym} 1100 390 0 1 {name=l70 sig_type=std_logic lab=vdd}
 N 1060 420 1100 420 {lab=vdd}
 C {devices/lab_pin.sym} 1100 420 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {ib_mix source} 1180 412 0 0 0.25 0.25 {}
+T {ib_mix constant-gm share, 6/16 of m4: the temperature slope that the rf pair's gm needs at its fixed length} 1180 412 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 420 0 0 {name=M6C
-W=128
+W=48
 L=1
-nf=16
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} 1080 590 0 1 {name=l77 sig_type=std_logic lab=vdd}
 T {holds vpg to vdd} 1180 552 0 0 0.25 0.25 {}
 T {ir-constant reference} 1800 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M7
-W=1
+W=4
 L=1
 nf=1
 mult=1
@@ -456,7 +456,7 @@ N 1900 -30 1940 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l80 sig_type=std_logic lab=vdd}
 N 1900 0 1940 0 {lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {bias of ma, 1/32} 2020 -8 0 0 0.25 0.25 {}
+T {bias of ma, 1/32 of m4} 2020 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M7C
 W=4
 L=1
@@ -481,8 +481,8 @@ N 2320 0 2360 0 {lab=vdd}
 C {devices/lab_pin.sym} 2360 0 0 1 {name=l85 sig_type=std_logic lab=vdd}
 T {self-cascode of m7} 2440 -8 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 140 0 0 {name=MA
-W=0.42
-L=1.5
+W=0.84
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -502,7 +502,7 @@ N 1900 170 1940 170 {lab=vss}
 C {devices/lab_pin.sym} 1940 170 0 1 {name=l88 sig_type=std_logic lab=vss}
 N 1900 140 1940 140 {lab=vss}
 C {devices/lab_pin.sym} 1940 140 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {vgs near its zero-tc point} 2020 132 0 0 0.25 0.25 {}
+T {vgs near its zero-tc point, four times the area of a 0.42/1.5 device at its density} 2020 132 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 140 0 0 {name=CX model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 2300 110 2340 110 {lab=vx}
 C {devices/lab_pin.sym} 2340 110 0 1 {name=l90 sig_type=std_logic lab=vx}
@@ -546,9 +546,9 @@ N 2280 280 2240 280 {lab=vss}
 C {devices/lab_pin.sym} 2240 280 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {degeneration, loop gain} 2440 272 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 420 0 0 {name=M8
-W=8
-L=1
-nf=1
+W=16
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -567,11 +567,11 @@ N 1900 390 1940 390 {lab=vdd}
 C {devices/lab_pin.sym} 1940 390 0 1 {name=l101 sig_type=std_logic lab=vdd}
 N 1900 420 1940 420 {lab=vdd}
 C {devices/lab_pin.sym} 1940 420 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {mirror diode} 2020 412 0 0 0.25 0.25 {}
+T {mirror diode, 16/2: half the current mismatch of 8/1 at the same vsg} 2020 412 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 420 0 0 {name=M9
-W=8
-L=1
-nf=1
+W=16
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -641,9 +641,9 @@ C {devices/lab_pin.sym} 2340 730 0 1 {name=l117 sig_type=std_logic lab=vss}
 N 2280 700 2240 700 {lab=vss}
 C {devices/lab_pin.sym} 2240 700 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 840 0 0 {name=M10
-W=32
-L=1
-nf=4
+W=64
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -662,7 +662,7 @@ N 1900 810 1940 810 {lab=vdd}
 C {devices/lab_pin.sym} 1940 810 0 1 {name=l121 sig_type=std_logic lab=vdd}
 N 1900 840 1940 840 {lab=vdd}
 C {devices/lab_pin.sym} 1940 840 0 1 {name=l122 sig_type=std_logic lab=vdd}
-T {ib_lo source, 4:1} 2020 832 0 0 0.25 0.25 {}
+T {ib_lo source, 4:1, eight 8/2 units} 2020 832 0 0 0.25 0.25 {}
 T {start-up} 2640 -140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 0 0 0 {name=MS1
 W=0.42
@@ -822,3 +822,110 @@ N 200 1710 240 1710 {lab=vss}
 C {devices/lab_pin.sym} 240 1710 0 1 {name=l219 sig_type=std_logic lab=vss}
 N 180 1680 140 1680 {lab=vss}
 C {devices/lab_pin.sym} 140 1680 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 980 0 0 {name=M11
+W=80
+L=2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1900 950 1940 950 {lab=vdd}
+C {devices/lab_pin.sym} 1940 950 0 1 {name=l221 sig_type=std_logic lab=vdd}
+N 1860 980 1820 980 {lab=vpl}
+C {devices/lab_pin.sym} 1820 980 0 0 {name=l222 sig_type=std_logic lab=vpl}
+N 1900 1010 1940 1010 {lab=ib_mix}
+C {devices/lab_pin.sym} 1940 1010 0 1 {name=l223 sig_type=std_logic lab=ib_mix}
+N 1900 980 1940 980 {lab=vdd}
+C {devices/lab_pin.sym} 1940 980 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {ib_mix ir-constant share, ten 8/2 units, 5/4 of ib_lo: flat in temperature and 1/r, so it holds the slow cold current and leaves the mixer tail 0.2 V at 85 C, 1.62 V and the low resistor corner} 2020 972 0 0 0.25 0.25 {}
+T {supply sense} 2640 340 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 480 0 0 {name=RVA
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2720 450 2760 450 {lab=vdd}
+C {devices/lab_pin.sym} 2760 450 0 1 {name=l225 sig_type=std_logic lab=vdd}
+N 2720 510 2760 510 {lab=vv1}
+C {devices/lab_pin.sym} 2760 510 0 1 {name=l226 sig_type=std_logic lab=vv1}
+N 2700 480 2660 480 {lab=vss}
+C {devices/lab_pin.sym} 2660 480 0 0 {name=l227 sig_type=std_logic lab=vss}
+T {three r2 units in series from vdd} 2860 472 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 3140 480 0 0 {name=RVB
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3140 450 3180 450 {lab=vv1}
+C {devices/lab_pin.sym} 3180 450 0 1 {name=l228 sig_type=std_logic lab=vv1}
+N 3140 510 3180 510 {lab=vv2}
+C {devices/lab_pin.sym} 3180 510 0 1 {name=l229 sig_type=std_logic lab=vv2}
+N 3120 480 3080 480 {lab=vss}
+C {devices/lab_pin.sym} 3080 480 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2720 620 0 0 {name=RVC
+W=1.41
+L=36.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2720 590 2760 590 {lab=vv2}
+C {devices/lab_pin.sym} 2760 590 0 1 {name=l231 sig_type=std_logic lab=vv2}
+N 2720 650 2760 650 {lab=vq}
+C {devices/lab_pin.sym} 2760 650 0 1 {name=l232 sig_type=std_logic lab=vq}
+N 2700 620 2660 620 {lab=vss}
+C {devices/lab_pin.sym} 2660 620 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 760 0 0 {name=MV1
+W=4.4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2740 730 2780 730 {lab=vq}
+C {devices/lab_pin.sym} 2780 730 0 1 {name=l234 sig_type=std_logic lab=vq}
+N 2700 760 2660 760 {lab=vq}
+C {devices/lab_pin.sym} 2660 760 0 0 {name=l235 sig_type=std_logic lab=vq}
+N 2740 790 2780 790 {lab=vss}
+C {devices/lab_pin.sym} 2780 790 0 1 {name=l236 sig_type=std_logic lab=vss}
+N 2740 760 2780 760 {lab=vss}
+C {devices/lab_pin.sym} 2780 760 0 1 {name=l237 sig_type=std_logic lab=vss}
+T {diode near the zero-tc density of ma, (vdd - vgs)/3 r2 = 34 uA} 2860 752 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 760 0 0 {name=MV2
+W=8.8
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 3160 730 3200 730 {lab=ib_mix}
+C {devices/lab_pin.sym} 3200 730 0 1 {name=l238 sig_type=std_logic lab=ib_mix}
+N 3120 760 3080 760 {lab=vq}
+C {devices/lab_pin.sym} 3080 760 0 0 {name=l239 sig_type=std_logic lab=vq}
+N 3160 790 3200 790 {lab=vss}
+C {devices/lab_pin.sym} 3200 790 0 1 {name=l240 sig_type=std_logic lab=vss}
+N 3160 760 3200 760 {lab=vss}
+C {devices/lab_pin.sym} 3200 760 0 1 {name=l241 sig_type=std_logic lab=vss}
+T {takes two units off ib_mix, so ib_mix falls with supply against the chain, whose gain rises with supply at a fixed bias} 3280 752 0 0 0.25 0.25 {}
