@@ -174,7 +174,7 @@ cellname create bias
 load bias
 
 # trunks on metal3, one a net, down the left side
-set nets {vss vdd ib_lna ib_mix ib_lo vpg vgn vn1 vn2a vn2b vn2c vn2d vrs vp3 vp4 vp5 vp6 vx vr vpl vcs st}
+set nets {vss vdd ib_lna ib_mix ib_lo vpg vgn vn1 vn2a vn2b vn2c vn2d vrs vp3 vp4 vp5 vp6 vx vr vpl vcs vq st}
 set i 0
 foreach net $nets { set trunk($net) [expr {0.5 + 0.75 * $i}]; incr i }
 set xstart [expr {$trunk(st) + 1.8}]
@@ -184,29 +184,36 @@ set pu [device pfet_01v8 w 8 l 1 nf 1 topc 1 botc 0]
 set nu [device nfet_01v8 w 10 l 1 nf 1 topc 1 botc 0]
 set ku [device nfet_01v8 w 8 l 1 nf 1 topc 1 botc 0]
 set cu [device nfet_01v8 w 4 l 0.5 nf 1 topc 1 botc 0]
-set ma [device nfet_01v8 w 0.42 l 1.5 nf 1 topc 1 botc 0]
+set ma [device nfet_01v8 w 0.84 l 3 nf 1 topc 1 botc 0]
 set ms1 [device nfet_01v8 w 0.42 l 1 nf 1 topc 1 botc 0]
 set ms2 [device nfet_01v8 w 2 l 0.5 nf 1 topc 1 botc 0]
-set m7 [device pfet_01v8 w 1 l 1 nf 1 topc 1 botc 0]
-set m7c [device pfet_01v8 w 4 l 1 nf 1 topc 1 botc 0]
+set m7 [device pfet_01v8 w 4 l 1 nf 1 topc 1 botc 0]
 set ms3 [device pfet_01v8 w 0.42 l 20 nf 1 topc 1 botc 0]
+set iu [device pfet_01v8 w 8 l 2 nf 1 topc 1 botc 0]
+set vu [device nfet_01v8 w 4.4 l 2 nf 1 topc 1 botc 0]
 set r2 [device res_high_po_1p41 w 1.41 l 36.75]
 set cap [device cap_mim_m3_1 w 20 l 20]
 set ptap {vss psd psc}
 set ntap {vdd nsd nsc}
 
-# resistors of one size, r2 in four units beside rs, then the eight units of r1, dummies at both ends
+# resistors of one size: rs, r2 in four units, the three units of the supply sense, the eight of r1,
+# dummies at both ends
 set resistors [list [list $r2 vss vss] [list $r2 vcs vss] [list $r2 vr vr1] [list $r2 vr2 vr1] \
-                   [list $r2 vr2 vr3] [list $r2 vss vr3]]
+                   [list $r2 vr2 vr3] [list $r2 vss vr3] [list $r2 vdd vv1] [list $r2 vv2 vv1] [list $r2 vv2 vq]]
 for {set k 0} {$k < 8} {incr k} { lappend resistors [list $r2 vrs vss] }
 lappend resistors [list $r2 vss vss]
-set ytop [bank 1.0 $resistors {vr1 vr2 vr3} $ptap]
+set ytop [bank 1.0 $resistors {vr1 vr2 vr3 vv1 vv2} $ptap]
 
 # ir-constant loop and start-up, nmos
 set units [list [list $ma {vss vx vr}] [list $cu {vcs vpl vx}] [list $cu {vcs vpl vx}] \
                [list $ms1 {vss vpg st}] [list $ms2 {vss st vgn}]]
 lassign [row $ytop $units {vss vx vcs vpl vpg st} {vr vx st vgn} $ptap] xend ytop
 set ycx [expr {$ytop + 8.0}]
+
+# supply sense, the sink units either side of their diode
+set units [list [list $vu {vss vss vss}] [list $vu {vss ib_mix vq}] [list $vu {vss vq vq}] \
+               [list $vu {vss ib_mix vq}] [list $vu {vss vss vss}]]
+lassign [row $ytop $units {vss ib_mix vq} {vq} $ptap] xend ytop
 
 # constant-gm core, two equal rows, each unit mirrored about the row centre
 for {set k 0} {$k < 2} {incr k} {
@@ -228,27 +235,35 @@ lassign [row $ytop $units {vss vn1 vn2a vn2b vn2c vn2d vgn vpg} {vgn} $ptap] xen
 
 # pmos of the ir-constant loop and the start-up pull-up
 set nwell_bottom [expr {$ytop + 0.6}]
-set units [list [list $m7 {vdd vp7 vpg}] [list $m7c {vp7 vx vpg}] [list $ms3 {vdd st vss}]]
+set units [list [list $m7 {vdd vp7 vpg}] [list $m7 {vp7 vx vpg}] [list $ms3 {vdd st vss}]]
 lassign [row $ytop $units {vdd vp7 vx st} {vpg vss} $ntap] xend ytop
 set nwell_end $xend
 
-# ir-constant output mirror, common centroid
-set units [list [list $pu {vdd vdd vdd}]]
-foreach name {ib_lo vpl ib_lo ib_lo vr ib_lo} { lappend units [list $pu "vdd $name vpl"] }
-lappend units [list $pu {vdd vdd vdd}]
-lassign [row $ytop $units {vdd ib_lo vpl vr} {vpl} $ntap] xend ytop
-set nwell_end [expr {max($nwell_end, $xend)}]
+# ir-constant output mirror, m8 m9 m10 m11 in two rows, the second the first reversed
+set order {ib_mix ib_lo ib_mix ib_lo ib_mix vpl vr ib_mix ib_lo ib_mix ib_lo}
+foreach names [list $order [lreverse $order]] {
+    set units [list [list $iu {vdd vdd vdd}]]
+    foreach name $names { lappend units [list $iu "vdd $name vpl"] }
+    lappend units [list $iu {vdd vdd vdd}]
+    lassign [row $ytop $units {vdd ib_lo ib_mix vpl vr} {vpl} $ntap] xend ytop
+    set nwell_end [expr {max($nwell_end, $xend)}]
+}
 set yc1 [expr {$ytop + 12.0}]
 
-# constant-gm mirrors, m3 to m6 below and their self-cascodes above, abcd dcba in every row
-set order {vp3 vp4 vp5 vp6 vp6 vp5 vp4 vp3 vp3 vp4 vp5 vp6 vp6 vp5 vp4 vp3}
-set units [list [list $pu {vdd vdd vdd}]]
-foreach name $order { lappend units [list $pu "vdd $name vpg"] }
-lappend units [list $pu {vdd vdd vdd}]
-lassign [row $ytop $units {vdd vp3 vp4 vp5 vp6} {vpg} $ntap] xend ytop
-set nwell_end [expr {max($nwell_end, $xend)}]
+# constant-gm mirrors, m3 to m6 in three rows and their self-cascodes in three more, every device
+# centred on its three rows: the middle row is symmetric and the outer two are each other reversed
+set first {vp5 vp3 vp4 vp6 vp5 vp3 vp4 vp5 vp3 vp4 vp5 vp3 vp4 vp5 vp6 vp3 vp4 vp5}
+set half {vp3 vp4 vp5 vp6 vp3 vp4 vp5 vp3 vp4}
+set orders [list $first [concat $half [lreverse $half]] [lreverse $first]]
+foreach order $orders {
+    set units [list [list $pu {vdd vdd vdd}]]
+    foreach name $order { lappend units [list $pu "vdd $name vpg"] }
+    lappend units [list $pu {vdd vdd vdd}]
+    lassign [row $ytop $units {vdd vp3 vp4 vp5 vp6} {vpg} $ntap] xend ytop
+    set nwell_end [expr {max($nwell_end, $xend)}]
+}
 array set drain {vp3 vgn vp4 vpg vp5 ib_lna vp6 ib_mix}
-for {set k 0} {$k < 4} {incr k} {
+foreach order $orders {
     set units [list [list $pu {vdd vdd vdd}]]
     foreach name $order { lappend units [list $pu "$name $drain($name) vpg"] }
     lappend units [list $pu {vdd vdd vdd}]
