@@ -35,8 +35,107 @@ nets are jumped on metal1 between neighbours, and MIMs are turned half round
 so that both plates are reached from the left on metal4. Ports are labelled on
 the top end of their metal3 trunks and made ports with ``port make``.
 
-Matching in the bias cell
--------------------------
+Bias cell
+---------
+
+Each output of the bias cell is a sum of mirror branches, so that the chain's
+conversion gain at 4 GHz, code 8, drifts little from 27 C and 1.8 V to the
+corner's own supply and temperature. ib_lna and ib_lo are single branches.
+ib_mix takes three, because the RF pair is a 0.15 um device whose gm does not
+follow the core's long-channel unit, and because the chain's gain rises with
+supply at a fixed bias (0.34 to 0.50 dB from 1.62 to 1.8 V, most of it in the
+LNA). The totals in the table are from the bias_dc testbench on the
+extracted cell at tt_027C_1v80, and the branches of ib_mix follow from their
+mirror ratios.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Branch
+     - Devices
+     - Current
+   * - ib_lna
+     - constant-gm
+     - M5, M5C, 1:1 with M4
+     - 104.6 uA
+   * - ib_lo
+     - IR-constant
+     - M10, 4:1 with M8
+     - 103.1 uA
+   * - ib_mix
+     - constant-gm
+     - M6, M6C, 6/16 of M4
+     - 39.2 uA
+   * -
+     - IR-constant
+     - M11, 5:1 with M8
+     - 128.8 uA
+   * -
+     - supply sense, taken off
+     - RVA to RVC, MV1, MV2
+     - 67.8 uA
+   * -
+     - total
+     -
+     - 100.2 uA
+
+The constant-gm branch gives ib_mix the rise with temperature that the RF
+pair's gm needs. The IR-constant branch is flat in temperature and scales as
+1/R over the resistor corner, not 1/R^2, which holds the slow cold corners
+without taking the mixer tail below 0.2 V at 85 C, 1.62 V and the low
+resistor corner. The supply sense is a diode near the zero-TC density of MA,
+fed from vdd through three R2 units, and MV2 takes two units of its current
+off ib_mix, so that ib_mix falls from 109.5 to 90.2 uA between 1.62 and
+1.98 V at tt_027C_1v80.
+
+M3, M4 and M5 are sixteen 8/1 units each under self-cascodes of the same
+size, so the PMOS diode runs at a low density. Its Vsg then leaves MK2A to
+MK2D in saturation at 1.62 V, 85 C and the low resistor corner, where a diode
+of a quarter of that width let the core's current fall 20% from its value at
+1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ib_lna
+     - ib_mix
+     - ib_lo
+   * - tt_027C_1v80
+     - 104.6 uA
+     - 100.2 uA
+     - 103.1 uA
+   * - ss_085C_1v62
+     - 96.4 uA
+     - 98.3 uA
+     - 89.2 uA
+   * - ss_n40C_1v62
+     - 66.4 uA
+     - 85.4 uA
+     - 89.3 uA
+   * - ff_n40C_1v98
+     - 107.7 uA
+     - 98.0 uA
+     - 121.3 uA
+   * - ff_085C_1v62
+     - 154.2 uA
+     - 146.7 uA
+     - 122.2 uA
+   * - ss_rclow_085C_1v62
+     - 161.4 uA
+     - 165.2 uA
+     - 133.7 uA
+   * - ff_rchigh_n40C_1v98
+     - 67.2 uA
+     - 57.7 uA
+     - 84.7 uA
+
+The table is from the bias_dc testbench on the extracted cell, each output
+into an nfet diode. The last three rows are crossings that the locked corners
+leave out (ff at 85 C and 1.62 V with low resistors and capacitors, ss with
+low resistors and capacitors at 85 C and 1.62 V, ff with high ones at -40 C
+and 1.98 V).
 
 .. list-table::
    :header-rows: 1
@@ -44,33 +143,38 @@ Matching in the bias cell
    * - Devices
      - Unit
      - Arrangement
-   * - M3 to M6 and M3C to M6C (constant-gm mirrors)
+   * - M3 to M6 (constant-gm mirrors) and M3C to M6C (their self-cascodes)
      - pfet 8/1
-     - rows of 16 in ABCD DCBA ABCD DCBA order, one row of M3 to M6 and four of their self-cascodes, a dummy at each row end
-   * - M8, M9, M10 (IR-constant mirror)
-     - pfet 8/1
-     - M10 M8 M10 M10 M9 M10, a dummy at each end
+     - 16, 16, 16 and 6 units, in three rows of 18 for M3 to M6 and three more for the self-cascodes, each row with a dummy at each end. The middle row is symmetric and the outer rows are each other reversed, so every device is centred on its three rows
+   * - M8, M9, M10, M11 (IR-constant mirror)
+     - pfet 8/2
+     - 2, 2, 8 and 10 units in two rows, M11 M10 M11 M10 M11 M8 M9 M11 M10 M11 M10 and its reverse, a dummy at each row end
    * - M1, M2A to M2D (K = 4 core)
      - nfet 10/1
      - two equal rows of 10 in A B 1 C D D C 1 B A order, so every device is centred on its row, a dummy at each row end
    * - MK1, MK2A to MK2D (self-cascodes of the core)
      - nfet 8/1
      - A B C 1 D D 1 C B A, a dummy at each end
-   * - R2A to R2D, RS and R1A to R1H
+   * - MV1, MV2 (supply sense)
+     - nfet 4.4/2
+     - MV2 MV1 MV2, a dummy at each end
+   * - R2A to R2D, RS, RVA to RVC and R1A to R1H
      - res_high_po 1.41 by 36.75 um
      - adjacent, a dummy at each end of the bank
 
 A dummy has its gate and drain shorted to its source over its top, so LVS
 drops it and it needs no gate track. The n-well spans the widest p-channel
-row. The cell measures 59.0 by 195.6 um (11535 um2).
+row. The cell measures 63.6 by 237.1 um (15075 um2).
 
 The core's units are large because the spread of the output currents scales
 with the threshold mismatch of M1 against the M2 group, and of MK1 against the
 MK2 group, over the drop across R1 (about 0.11 V at tt_027C_1v80). R1 is eight
 units of the R2 size in parallel, because a relative error of R1 moves the
-current about twice as far. The table gives the spread of ib_lna and ib_mix
-in the bias_dc testbench over 20 mismatch samples (seeds 1 to 20) at
-tt_027C_1v80.
+current about twice as far. The IR-constant mirror is drawn at L = 2 um with
+the W/L of an 8/1 unit, which halves its current mismatch at the same Vsg,
+and MA is 0.84/3, four times the area of a 0.42/1.5 device at the same
+density. The table gives the spread of ib_lna and ib_mix in the bias_dc
+testbench over 20 mismatch samples (seeds 1 to 20) at tt_027C_1v80.
 
 .. list-table::
    :header-rows: 1
@@ -79,11 +183,16 @@ tt_027C_1v80.
      - ib_lna sigma/mean
      - ib_mix sigma/mean
    * - schematic
-     - 1.32%
-     - 1.31%
+     - 1.40%
+     - 2.02%
    * - extracted layout
-     - 1.50%
-     - 1.49%
+     - 1.58%
+     - 1.27%
+
+The schematic states each mirror as one instance with nf units, while the
+extracted netlist has one instance a unit, so the two draw their mismatch
+differently. Over five draws of 20 samples the extracted cell gives 1.56%
+for ib_lna and 1.45% for ib_mix.
 
 Gilbert core
 ------------
