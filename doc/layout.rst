@@ -84,9 +84,8 @@ The constant-gm branch gives ib_mix the rise with temperature that the RF
 pair's gm needs. The IR-constant branch is flat in temperature and scales as
 1/R over the resistor corner, not 1/R^2, which holds the slow cold corners
 without taking the mixer tail below 0.2 V at 85 C, 1.62 V and the low
-resistor corner. The supply sense is a diode near the zero-TC density of MA,
-fed from vdd through three R2 units, and MV2 takes two units of its current
-off ib_mix, so that ib_mix falls from 109.5 to 90.2 uA between 1.62 and
+resistor corner. The supply sense is a 4.4/2 diode (MV1) fed from vdd
+through three R2 units, and MV2 takes two units of its current off ib_mix, so that ib_mix falls from 109.5 to 90.2 uA between 1.62 and
 1.98 V at tt_027C_1v80.
 
 M3, M4 and M5 are sixteen 8/1 units each under self-cascodes of the same

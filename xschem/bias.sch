@@ -905,7 +905,7 @@ N 2740 790 2780 790 {lab=vss}
 C {devices/lab_pin.sym} 2780 790 0 1 {name=l236 sig_type=std_logic lab=vss}
 N 2740 760 2780 760 {lab=vss}
 C {devices/lab_pin.sym} 2780 760 0 1 {name=l237 sig_type=std_logic lab=vss}
-T {diode near the zero-tc density of ma, (vdd - vgs)/3 r2 = 34 uA} 2860 752 0 0 0.25 0.25 {}
+T {diode, (vdd - vgs)/3 r2 = 34 uA at tt} 2860 752 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 760 0 0 {name=MV2
 W=8.8
 L=2
