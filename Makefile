@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout signoff-record clean
+.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate signoff-record clean
 
 all: netlists
 
@@ -115,6 +115,17 @@ lna-layout: setup netlists layouts
 			signoff sim benches/lna_layout.toml $$bench --corner $$corner --schematic | grep "^$$bench " | sed 's/^/schematic /'; \
 			signoff sim benches/lna_layout.toml $$bench --corner $$corner | grep "^$$bench " | sed 's/^/extracted /'; \
 		done; done; } 2>&1 | tee runs/lna_layout.txt
+
+# the lna noise figure, s11 and gain with the gate poly of lna_core and trim_dac in series
+NF_GATE_CORNERS ?= tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98
+NF_GATE_RECORD ?= runs/nf_gate.txt
+
+nf-gate: setup netlists layouts
+	@mkdir -p runs
+	{ for corner in $(NF_GATE_CORNERS); do \
+		echo "== nf_gate $$corner, extracted lna_core and trim_dac"; \
+		signoff sim benches/nf_gate.toml nf_gate --corner $$corner > /dev/null || echo "nf_gate failed at $$corner"; \
+		cat build/signoff/nf_gate.sim.nf_gate/spec/nf_gate/$$corner/command.log; done; } 2>&1 | tee $(NF_GATE_RECORD)
 
 signoff-record: setup netlists
 	@mkdir -p runs
