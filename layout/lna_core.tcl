@@ -73,7 +73,9 @@ proc tap {x1 y1 x2 y2} {
 cellname create lna_core
 load lna_core
 
-set m1 [device nfet_01v8 w 4 l 0.15 nf 32 topc 1 botc 1]
+# metal1 only over the half of each strip that carries its via1 column, drains above and sources
+# below, which keeps the drain metal away from the source strap and the lower gate pads
+set m1 [device nfet_01v8 w 4 l 0.15 nf 32 topc 1 botc 1 viasrc +50 viadrn -50]
 set rep [device nfet_01v8 w 4 l 0.15 nf 3 topc 1 botc 1]
 set rb [device res_high_po_0p69 w 0.69 l 10]
 set cp [device cap_mim_m3_1 w $cp_side l $cp_side]
@@ -89,6 +91,22 @@ proc sx {j} { global xm cx0 pitch; return [expr {$xm + $cx0 + $j * $pitch}] }
 proc fx {i} { global xm cx0 pitch; return [expr {$xm + $cx0 + ($i + 0.5) * $pitch}] }
 set last 32
 
+# poly sheet from x1 to x2 over a gap between rows (or beside the outer ones), holding rows of
+# contacts {y first last}, one over each finger from first to last, each row under an li bar
+proc gate_sheet {x1 x2 contacts} {
+    set ys [lmap row $contacts { lindex $row 0 }]
+    rect poly $x1 [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] $x2 [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+    foreach row $contacts {
+        lassign $row y first last
+        rect li [expr {[fx $first] - 0.165}] [expr {$y - 0.085}] [expr {[fx $last] + 0.165}] [expr {$y + 0.085}]
+        for {set i $first} {$i <= $last} {incr i} {
+            foreach layer {pc viali} {
+                rect $layer [expr {[fx $i] - 0.085}] [expr {$y - 0.085}] [expr {[fx $i] + 0.085}] [expr {$y + 0.085}]
+            }
+        }
+    }
+}
+
 for {set k 0} {$k < $rows} {incr k} {
     set y [expr {$ym + $k * $row_pitch}]
     getcell $m1 child 0 0 parent [u $xm] [u $y]
@@ -97,19 +115,42 @@ for {set k 0} {$k < $rows} {incr k} {
     rect metal1 [expr {[sx 0] - 0.115}] [expr {$y + $pad_low - 0.115}] [expr {[sx 1] + 0.115}] [expr {$y + $strip_low + 0.3}]
     rect metal1 [expr {[sx 31] - 0.115}] [expr {$y + $strip_high - 0.3}] [expr {[sx 32] + 0.115}] [expr {$y + $pad_high + 0.115}]
 
-    # sources to the lower m2 strap, drains to the upper one
+    # sources to the lower m2 strap, drains to the upper one; the outer strips are sources on the
+    # generator's drain side, so they get the lower half of metal1 here
+    foreach j [list 0 $last] {
+        rect metal1 [expr {[sx $j] - 0.115}] [expr {$y - 1.915}] [expr {[sx $j] + 0.115}] [expr {$y + 0.145}]
+        rect viali [expr {[sx $j] - 0.085}] [expr {$y - 1.855}] [expr {[sx $j] + 0.085}] [expr {$y - 0.3}]
+    }
     for {set j 0} {$j <= $last} {incr j} {
         set x [sx $j]
         if {$j >= 2 && $j <= 30 && $j % 2 == 0} {
-            rect via1 [expr {$x - 0.13}] [expr {$y + 0.25}] [expr {$x + 0.13}] [expr {$y + 1.85}]
+            rect via1 [expr {$x - 0.13}] [expr {$y + 0.25}] [expr {$x + 0.13}] [expr {$y + 1.25}]
         } else {
-            rect via1 [expr {$x - 0.13}] [expr {$y - 1.85}] [expr {$x + 0.13}] [expr {$y - 0.25}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 1.25}] [expr {$x + 0.13}] [expr {$y - 0.25}]
         }
     }
-    rect metal2 [expr {[sx 0] - 0.13}] [expr {$y - 1.9}] [expr {[sx $last] + 0.13}] [expr {$y - 0.2}]
-    rect metal2 [expr {[sx 2] - 0.13}] [expr {$y + 0.2}] [expr {[sx 30] + 0.13}] [expr {$y + 1.9}]
+    rect metal2 [expr {[sx 0] - 0.13}] [expr {$y - 1.3}] [expr {[sx $last] + 0.13}] [expr {$y - 0.2}]
+    rect metal2 [expr {[sx 2] - 0.13}] [expr {$y + 0.2}] [expr {[sx 30] + 0.13}] [expr {$y + 1.3}]
 }
 set ytop [expr {$ym + ($rows - 1) * $row_pitch}]
+
+# the generator contacts the fingers alternately below and above, so every gap between rows is
+# filled with one poly sheet that joins the finger ends on both sides, with three rows of
+# contacts, and the outer gaps get two. Every finger is then contacted at both ends. Fingers 1
+# and 30 meet a sheet beside a dummy's pad through poly only, where a contact of their own would
+# bring its pad too close to the dummy's.
+set step [expr {($row_pitch - $pad_high + $pad_low) / 2.0}]
+set y [expr {$ym + $pad_low}]
+gate_sheet [expr {[fx 1] - 0.075}] [expr {[fx 30] + 0.165}] \
+    [list [list $y 2 30] [list [expr {$y - $step}] 2 29]]
+for {set k 1} {$k < $rows} {incr k} {
+    set y [expr {$ym + ($k - 1) * $row_pitch + $pad_high}]
+    gate_sheet [expr {[fx 1] - 0.075}] [expr {[fx 30] + 0.075}] \
+        [list [list $y 1 29] [list [expr {$y + $step}] 2 29] [list [expr {$y + 2 * $step}] 2 30]]
+}
+set y [expr {$ytop + $pad_high}]
+gate_sheet [expr {[fx 1] - 0.165}] [expr {[fx 30] + 0.075}] \
+    [list [list $y 1 29] [list [expr {$y + $step}] 2 29]]
 
 # gate bars between the rows, each pad row joined, with m2 hops over the dummies to the spines
 set spine_left [expr {[sx 0] - 1.3}]
@@ -128,20 +169,22 @@ for {set k 1} {$k < $rows} {incr k} {
     set below [expr {$ym + ($k - 1) * $row_pitch + $pad_high}]
     set above [expr {$ym + $k * $row_pitch + $pad_low}]
     gate_bar [expr {[fx 2] - 0.145}] [expr {$below - 0.115}] [expr {[fx 29] + 0.145}] [expr {$above + 0.115}]
-    rect metal1 [expr {[fx 1] - 0.145}] [expr {$below - 0.115}] [fx 2] [expr {$below + 0.115}]
-    rect metal1 [fx 29] [expr {$above - 0.115}] [expr {[fx 30] + 0.145}] [expr {$above + 0.115}]
+    rect metal1 [expr {[fx 1] - 0.145}] [expr {$below - 0.115}] [fx 2] [expr {$below + $step + 0.115}]
+    rect metal1 [fx 29] [expr {$above - $step - 0.115}] [expr {[fx 30] + 0.145}] [expr {$above + 0.115}]
 }
 set ybar_high [expr {$ytop + $pad_high + 0.615}]
 gate_bar [expr {[fx 1] - 0.145}] [expr {$ytop + $pad_high - 0.115}] [expr {[fx 29] + 0.145}] $ybar_high
-rect metal2 $spine_left $ybar_low [expr {$spine_left + 0.6}] $ybar_high
-rect metal2 $spine_right $ybar_low [expr {$spine_right + 0.6}] $ybar_high
+rect metal2 [expr {$spine_left + 0.3}] $ybar_low [expr {$spine_left + 0.6}] $ybar_high
+rect metal2 $spine_right $ybar_low [expr {$spine_right + 0.3}] $ybar_high
 
-# m3 stripes over the array, source drain source drain source
+# m3 stripes over the array, source drain source drain source, full width over their own
+# net's straps and narrowed where they cross the other net's straps and the gate sheets
 set x1 [expr {[sx 0] - 0.13}]
 set x2 [expr {[sx $last] + 0.13}]
 set stripe [expr {($x2 - $x1 - 1.6) / 5.0}]
-set ring_low [expr {$ybar_low - 0.5}]
-set ring_high [expr {$ybar_high + 0.5}]
+set narrow 1.4
+set ring_low [expr {$ybar_low - 1.5}]
+set ring_high [expr {$ybar_high + 1.5}]
 set ysource [expr {$ring_low - 2.5}]
 set ydrain [expr {$ring_high + 0.6}]
 for {set s 0} {$s < 5} {incr s} {
@@ -150,15 +193,19 @@ for {set s 0} {$s < 5} {incr s} {
     for {set k 0} {$k < $rows} {incr k} {
         set y [expr {$ym + $k * $row_pitch}]
         if {$s % 2 == 0} {
-            rect via2 $a [expr {$y - 1.9}] $b [expr {$y - 0.2}]
+            rect via2 $a [expr {$y - 1.3}] $b [expr {$y - 0.2}]
+            rect metal3 $a [expr {$y - 1.4}] $b [expr {$y - 0.1}]
         } else {
-            rect via2 $a [expr {$y + 0.2}] $b [expr {$y + 1.9}]
+            rect via2 $a [expr {$y + 0.2}] $b [expr {$y + 1.3}]
+            rect metal3 $a [expr {$y + 0.1}] $b [expr {$y + 1.4}]
         }
     }
+    set c1 [expr {($a + $b - $narrow) / 2.0}]
+    set c2 [expr {$c1 + $narrow}]
     if {$s % 2 == 0} {
-        rect metal3 $a $ysource $b [expr {$ytop - 0.2}]
+        rect metal3 $c1 $ysource $c2 [expr {$ytop - 0.2}]
     } else {
-        rect metal3 $a [expr {$ym + 0.2}] $b [expr {$ydrain + 2.0}]
+        rect metal3 $c1 [expr {$ym + 0.2}] $c2 [expr {$ydrain + 2.0}]
     }
 }
 

@@ -155,7 +155,7 @@ proc bank {ybase resistors tap} {
 # its drain net; both gate pads joined by a loop of metal1 round its right side, which runs on
 # to the gate track at ytrack
 proc unit {cell x y drain gate ytrack} {
-    global geom strap_edge
+    global geom strap_edge strap_outer
     set g $geom($cell)
     lassign [dict get $g diff] dx1 dy1 dx2 dy2
     lassign [dict get $g gate] gx1 gy1 gx2 gy2
@@ -177,20 +177,36 @@ proc unit {cell x y drain gate ytrack} {
         set xj [expr {$xs + $j * $pitch}]
         set on_drain [expr {$j % 2 == 1}]
         set upper [expr {$on_drain == ($drain eq "out")}]
-        set y1 [expr {$upper ? $y + $strap_edge + 0.05 : $y - $half + 0.15}]
-        set y2 [expr {$upper ? $y + $half - 0.15 : $y - $strap_edge - 0.05}]
+        set reach [expr {min($half - 0.15, $strap_outer - 0.05)}]
+        set y1 [expr {$upper ? $y + $strap_edge + 0.05 : $y - $reach}]
+        set y2 [expr {$upper ? $y + $reach : $y - $strap_edge - 0.05}]
         rect metal1 [expr {$xj - 0.13}] [expr {$y1 - 0.05}] [expr {$xj + 0.13}] [expr {$y2 + 0.05}]
         rect via1 [expr {$xj - 0.13}] $y1 [expr {$xj + 0.13}] $y2
     }
-    if {$nf == 1} {
-        set xg [expr {$x + ($gx1 + $gx2) / 2.0}]
-        rect metal1 [expr {$xg - 0.085}] $high [expr {$xg + 0.085}] $ytrack
-    } else {
-        set xg [expr {$x + 0.845}]
-        rect metal1 [expr {$x + 0.095}] [expr {$high - 0.115}] [expr {$x + 0.93}] [expr {$high + 0.115}]
-        rect metal1 [expr {$x - 0.385}] [expr {$low - 0.115}] [expr {$x + 0.93}] [expr {$low + 0.115}]
-        rect metal1 [expr {$x + 0.76}] [expr {min($low, $ytrack)}] [expr {$x + 0.93}] [expr {max($high, $ytrack)}]
+
+    # every finger contacted at both ends: the generator's pads alternate, so the missing ones are
+    # added and each pad row is joined by a poly and li bar. The upper row's metal1 stays off the
+    # left finger's pad, which keeps it clear of the strip beside it, and that pad reaches the
+    # metal through the bars.
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} { lappend fingers [expr {$xs + ($i + 0.5) * $pitch}] }
+    set f1 [expr {[lindex $fingers 0] - 0.165}]
+    set f2 [expr {[lindex $fingers end] + 0.165}]
+    set reach [expr {$nf == 1 ? $x - 0.145 : $x + 0.095}]
+    foreach ypad [list $low $high] {
+        rect poly $f1 [expr {$ypad - 0.165}] $f2 [expr {$ypad + 0.165}]
+        rect li $f1 [expr {$ypad - 0.085}] $f2 [expr {$ypad + 0.085}]
+        foreach xf $fingers {
+            rect pc [expr {$xf - 0.085}] [expr {$ypad - 0.085}] [expr {$xf + 0.085}] [expr {$ypad + 0.085}]
+            if {$ypad == $low || $xf > $reach} {
+                rect viali [expr {$xf - 0.085}] [expr {$ypad - 0.085}] [expr {$xf + 0.085}] [expr {$ypad + 0.085}]
+            }
+        }
     }
+    set xg [expr {$x + 0.845}]
+    rect metal1 $reach [expr {$high - 0.115}] [expr {$x + 0.93}] [expr {$high + 0.115}]
+    rect metal1 [expr {$nf == 1 ? $x - 0.145 : $x - 0.385}] [expr {$low - 0.115}] [expr {$x + 0.93}] [expr {$low + 0.115}]
+    rect metal1 [expr {$x + 0.76}] [expr {min($low, $ytrack)}] [expr {$x + 0.93}] [expr {max($high, $ytrack)}]
     rect metal1 [expr {$xg - 0.13}] [expr {$ytrack - 0.2}] [expr {$xg + 0.13}] [expr {$ytrack + 0.2}]
     via via1 $xg $ytrack 0.26
 }
@@ -250,7 +266,7 @@ set xstart [expr {$trunk(goff3) + 1.8}]
 # negative-resistance near 20 GHz
 set on [device nfet_01v8 w 4 l 0.15 nf 2 topc 1 botc 1 viasrc -50 viadrn +50]
 set off [device nfet_01v8 w 3.55 l 0.15 nf 2 topc 1 botc 1 viasrc +50 viadrn -50]
-set halfunit [device nfet_01v8 w 4 l 0.15 nf 1 topc 1 botc 0 viasrc -50 viadrn +50]
+set halfunit [device nfet_01v8 w 4 l 0.15 nf 1 topc 1 botc 1 viasrc -50 viadrn +50]
 set on_dummy [device nfet_01v8 w 4 l 0.15 nf 2 topc 1 botc 1]
 set off_dummy [device nfet_01v8 w 3.55 l 0.15 nf 2 topc 1 botc 1]
 set pn [device pfet_01v8 w 1 l 0.15 nf 1 topc 1 botc 0]
@@ -289,6 +305,7 @@ rect nwell [expr {$xstart - 1.5}] $nwell_bottom [expr {$xend + 0.5}] [expr {$yto
 # the one unit of bit 0 on lna_out is split into its two fingers either side of the centre.
 set pitch 1.7
 set strap_edge 0.5
+set strap_outer 1.6
 set x0 [expr {$xstart + 1.0}]
 set upper [lrepeat 23 gfix]
 foreach p {4 10 15 20} { lset upper $p gon3 }
@@ -332,21 +349,29 @@ for {set p -7} {$p <= 7} {incr p} {
 foreach p {-8 8} { unit $off_dummy [expr {$x0 + ($center + $p) * $pitch}] $yb vdd vss $ytap_low }
 
 # lna_out strap over the upper row, casc over the lower half of it and the upper half of the
-# off row, vdd over the lower half of the off row
+# off row, vdd over the lower half of the off row; the straps stop 0.4 um inside the diffusion
+# ends to keep them away from the gate pads
 set xa1 [expr {$x0 + $pitch}]
 set xa2 [expr {$x0 + 45 * $pitch}]
 set xb1 [expr {$x0 + ($center - 7) * $pitch}]
 set xb2 [expr {$x0 + ($center + 7) * $pitch}]
-rect metal2 [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
-rect metal3 [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
+foreach layer {metal2 metal3} {
+    rect $layer [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + $strap_outer}]
+}
 for {set p -22} {$p < 22} {incr p} {
     set x [expr {$x0 + ($center + $p) * $pitch + 0.845}]
-    rect via2 [expr {$x - 0.14}] [expr {$ya + $strap_edge + 0.05}] [expr {$x + 0.14}] [expr {$ya + 1.85}]
+    rect via2 [expr {$x - 0.14}] [expr {$ya + $strap_edge + 0.05}] [expr {$x + 0.14}] [expr {$ya + $strap_outer - 0.05}]
 }
-label_port out metal3 [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + 1.9}]
-rect metal2 [expr {$xa1 - 0.61}] [expr {$ya - 1.9}] [expr {$xa2 + 0.61}] [expr {$ya - $strap_edge}]
-rect metal2 [expr {$xb1 - 0.61}] [expr {$yb + $strap_edge}] [expr {$xb2 + 0.61}] [expr {$ya - $strap_edge}]
-label_port casc metal2 [expr {$xb1 - 0.61}] [expr {$yb + $strap_edge}] [expr {$xb2 + 0.61}] [expr {$ya - $strap_edge}]
+label_port out metal3 [expr {$xa1 - 0.61}] [expr {$ya + $strap_edge}] [expr {$xa2 + 0.61}] [expr {$ya + $strap_outer}]
+rect metal2 [expr {$xa1 - 0.61}] [expr {$ya - $strap_outer}] [expr {$xa2 + 0.61}] [expr {$ya - $strap_edge}]
+rect metal2 [expr {$xb1 - 0.61}] [expr {$yb + $strap_edge}] [expr {$xb2 + 0.61}] [expr {$yb + $strap_outer}]
+label_port casc metal2 [expr {$xb1 - 0.61}] [expr {$yb + $strap_edge}] [expr {$xb2 + 0.61}] [expr {$yb + $strap_outer}]
+
+# the two casc straps joined by narrow bridges between the units, clear of their gate pads
+for {set p -8} {$p < 8} {incr p} {
+    set x [expr {$x0 + ($center + $p) * $pitch}]
+    rect metal2 [expr {$x + 1.0}] [expr {$yb + $strap_outer - 0.3}] [expr {$x + 1.3}] [expr {$ya - $strap_outer + 0.3}]
+}
 rect metal2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$xb2 + 0.61}] [expr {$yb - $strap_edge}]
 rect via2 [expr {$trunk(vdd) - 0.2}] [expr {$yb - 1.675}] [expr {$trunk(vdd) + 0.2}] [expr {$yb - $strap_edge}]
 lappend vias(vdd) [expr {$yb - 1.675}] [expr {$yb - $strap_edge}]

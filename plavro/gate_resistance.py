@@ -18,20 +18,22 @@ class Contacting:
     """How the gate poly of one finger is reached.
 
     ends is 1 where the finger has a contact at one end only and 2 where it
-    is contacted at both. contacts is the number of poly contacts in each
-    pad, and neck the length of gate-wide poly between the diffusion edge
-    and the pad, in um.
+    is contacted at both. contacts is the number of poly contacts that serve
+    one finger end, a fraction where a row of contacts is shared by the
+    fingers of two rows, and neck the length of gate-wide poly between the
+    diffusion edge and the pad, in um.
     """
 
     ends: int
-    contacts: int
+    contacts: float
     neck: float = 0.0
 
     def __post_init__(self):
         if self.ends not in (1, 2):
             raise MeasurementError(f"a finger is contacted at 1 or 2 ends, not {self.ends!r}")
-        if not isinstance(self.contacts, int) or self.contacts < 1:
-            raise MeasurementError(f"a pad holds at least one contact, not {self.contacts!r}")
+        if isinstance(self.contacts, bool) or not isinstance(self.contacts, (int, float)) \
+                or not self.contacts > 0:
+            raise MeasurementError(f"a finger end needs a share of a contact, not {self.contacts!r}")
         if not self.neck >= 0.0:
             raise MeasurementError(f"neck length {self.neck!r} must not be negative")
 

@@ -35,7 +35,14 @@ def test_neck_and_contacts_in_each_pad():
     assert finger_ohms(4, 0.15, padded, SHEET, CONTACT) == pytest.approx(161.034, abs=1e-3)
 
 
-@pytest.mark.parametrize("ends, contacts, neck", [(0, 1, 0.0), (3, 1, 0.0), (1, 0, 0.0), (1, 1, -0.1)])
+def test_shared_contacts():
+    # three rows of contacts between two rows of fingers, 1.5 for each finger end
+    shared = Contacting(ends=2, contacts=1.5)
+    assert finger_ohms(4, 0.15, shared, SHEET, CONTACT) == pytest.approx(107.111 + 145 / 3, abs=1e-3)
+
+
+@pytest.mark.parametrize("ends, contacts, neck", [(0, 1, 0.0), (3, 1, 0.0), (1, 0, 0.0), (1, -1, 0.0),
+                                                  (1, None, 0.0), (1, 1, -0.1)])
 def test_impossible_contacting_fails(ends, contacts, neck):
     with pytest.raises(MeasurementError):
         Contacting(ends=ends, contacts=contacts, neck=neck)
