@@ -19,7 +19,9 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # the generator's pad holds one contact, 0.11 um of gate-wide poly past the diffusion
 NECK = 0.11
 ONE_END = Contacting(ends=1, contacts=1, neck=NECK)
-BOTH_ENDS = Contacting(ends=2, contacts=1, neck=NECK)
+
+# the cascode units' pads hold two rows of contacts
+UNIT_PADS = Contacting(ends=2, contacts=2, neck=NECK)
 
 # M1's rows share the poly sheets between them, three rows of contacts for the 60 finger ends
 # of an inner gap and two rows for the 30 of an outer one, about 1.4 contacts a finger end
@@ -29,7 +31,7 @@ M1_SHEETS = Contacting(ends=2, contacts=1.4, neck=NECK)
 # inverters keep the generator's single pad
 CONTACTING = {
     "lna_core": [Rule(NFET, M1_SHEETS)],
-    "trim_dac": [Rule(NFET, ONE_END, width=0.42), Rule(NFET, BOTH_ENDS), Rule(PFET, ONE_END)],
+    "trim_dac": [Rule(NFET, ONE_END, width=0.42), Rule(NFET, UNIT_PADS), Rule(PFET, ONE_END)],
 }
 
 # gate nets of the rf devices, whose resistance is printed

@@ -155,7 +155,7 @@ proc bank {ybase resistors tap} {
 # its drain net; both gate pads joined by a loop of metal1 round its right side, which runs on
 # to the gate track at ytrack
 proc unit {cell x y drain gate ytrack} {
-    global geom strap_edge strap_outer
+    global geom strap_edge strap_outer pad_step
     set g $geom($cell)
     lassign [dict get $g diff] dx1 dy1 dx2 dy2
     lassign [dict get $g gate] gx1 gy1 gx2 gy2
@@ -185,27 +185,31 @@ proc unit {cell x y drain gate ytrack} {
     }
 
     # every finger contacted at both ends: the generator's pads alternate, so the missing ones are
-    # added and each pad row is joined by a poly and li bar. The upper row's metal1 stays off the
-    # left finger's pad, which keeps it clear of the strip beside it, and that pad reaches the
-    # metal through the bars.
+    # added, and each pad gets a second row of contacts on its outer side under a poly and li bar
+    # that joins the pads of the unit. The upper row's metal1 stays off the left finger's pads,
+    # which keeps it clear of the strip beside them, and those pads reach the metal through the
+    # bars.
     set fingers {}
     for {set i 0} {$i < $nf} {incr i} { lappend fingers [expr {$xs + ($i + 0.5) * $pitch}] }
     set f1 [expr {[lindex $fingers 0] - 0.165}]
     set f2 [expr {[lindex $fingers end] + 0.165}]
     set reach [expr {$nf == 1 ? $x - 0.145 : $x + 0.095}]
-    foreach ypad [list $low $high] {
-        rect poly $f1 [expr {$ypad - 0.165}] $f2 [expr {$ypad + 0.165}]
+    set outer_low [expr {$low - $pad_step}]
+    set outer_high [expr {$high + $pad_step}]
+    rect poly $f1 [expr {$outer_low - 0.165}] $f2 [expr {$low + 0.165}]
+    rect poly $f1 [expr {$high - 0.165}] $f2 [expr {$outer_high + 0.165}]
+    foreach ypad [list $outer_low $low $high $outer_high] {
         rect li $f1 [expr {$ypad - 0.085}] $f2 [expr {$ypad + 0.085}]
         foreach xf $fingers {
             rect pc [expr {$xf - 0.085}] [expr {$ypad - 0.085}] [expr {$xf + 0.085}] [expr {$ypad + 0.085}]
-            if {$ypad == $low || $xf > $reach} {
+            if {$ypad < $y || $xf > $reach} {
                 rect viali [expr {$xf - 0.085}] [expr {$ypad - 0.085}] [expr {$xf + 0.085}] [expr {$ypad + 0.085}]
             }
         }
     }
     set xg [expr {$x + 0.845}]
-    rect metal1 $reach [expr {$high - 0.115}] [expr {$x + 0.93}] [expr {$high + 0.115}]
-    rect metal1 [expr {$nf == 1 ? $x - 0.145 : $x - 0.385}] [expr {$low - 0.115}] [expr {$x + 0.93}] [expr {$low + 0.115}]
+    rect metal1 $reach [expr {$high - 0.115}] [expr {$x + 0.93}] [expr {$outer_high + 0.115}]
+    rect metal1 [expr {$nf == 1 ? $x - 0.145 : $x - 0.385}] [expr {$outer_low - 0.115}] [expr {$x + 0.93}] [expr {$low + 0.115}]
     rect metal1 [expr {$x + 0.76}] [expr {min($low, $ytrack)}] [expr {$x + 0.93}] [expr {max($high, $ytrack)}]
     rect metal1 [expr {$xg - 0.13}] [expr {$ytrack - 0.2}] [expr {$xg + 0.13}] [expr {$ytrack + 0.2}]
     via via1 $xg $ytrack 0.26
@@ -306,6 +310,7 @@ rect nwell [expr {$xstart - 1.5}] $nwell_bottom [expr {$xend + 0.5}] [expr {$yto
 set pitch 1.7
 set strap_edge 0.5
 set strap_outer 1.6
+set pad_step 0.425
 set x0 [expr {$xstart + 1.0}]
 set upper [lrepeat 23 gfix]
 foreach p {4 10 15 20} { lset upper $p gon3 }
@@ -326,8 +331,8 @@ set coff_top $ytop
 set ytb [expr {$coff_top + 1.8}]
 foreach net {goff0 goff1 goff2 goff3} { set level($net) $ytb; set ytb [expr {$ytb + 0.5}] }
 set ytap_low [expr {$level(goff0) - 0.7}]
-set yb [expr {$level(goff3) + 0.6 + 2.215}]
-set ya [expr {$yb + 5.1}]
+set yb [expr {$level(goff3) + 0.6 + 2.415}]
+set ya [expr {$yb + 5.75}]
 set yt [expr {$ya + 3.0}]
 foreach net {gfix gon3 gon2 gon1 gon0} { set level($net) $yt; set yt [expr {$yt + 0.5}] }
 set ytap_high [expr {$level(gon0) + 0.6}]
