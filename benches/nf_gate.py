@@ -23,9 +23,10 @@ ONE_END = Contacting(ends=1, contacts=1, neck=NECK)
 # the cascode units' pads hold two rows of contacts
 UNIT_PADS = Contacting(ends=2, contacts=2, neck=NECK)
 
-# M1's rows share the poly sheets between them, three rows of contacts for the 60 finger ends
-# of an inner gap and two rows for the 30 of an outer one, about 1.4 contacts a finger end
-M1_SHEETS = Contacting(ends=2, contacts=1.4, neck=NECK)
+# M1's rows share the poly sheets between them: 97 contacts for the 60 finger ends of a gap
+# between rows and 67 for the 30 of an outer gap, which gives the array the resistance of 1.8
+# contacts at every finger end
+M1_SHEETS = Contacting(ends=2, contacts=1.8, neck=NECK)
 
 # contacting of the gate fingers as drawn by layout/lna_core.tcl and layout/trim_dac.tcl; the
 # inverters keep the generator's single pad

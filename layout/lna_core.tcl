@@ -92,16 +92,28 @@ proc fx {i} { global xm cx0 pitch; return [expr {$xm + $cx0 + ($i + 0.5) * $pitc
 set last 32
 
 # poly sheet from x1 to x2 over a gap between rows (or beside the outer ones), holding rows of
-# contacts {y first last}, one over each finger from first to last, each row under an li bar
+# contacts {y first last}, each row under an li bar. A row at the fingers' ends has a contact
+# over each finger from first to last; a row away from them {y dense first last} is filled from
+# finger first to finger last at the 0.36 um pitch that the li contacts allow.
 proc gate_sheet {x1 x2 contacts} {
     set ys [lmap row $contacts { lindex $row 0 }]
     rect poly $x1 [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] $x2 [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
     foreach row $contacts {
         lassign $row y first last
-        rect li [expr {[fx $first] - 0.165}] [expr {$y - 0.085}] [expr {[fx $last] + 0.165}] [expr {$y + 0.085}]
-        for {set i $first} {$i <= $last} {incr i} {
+        if {$first eq "dense"} {
+            lassign [lrange $row 2 3] first last
+            set xs {}
+            set count [expr {int(([fx $last] - [fx $first]) / 0.36) + 1}]
+            set start [expr {([fx $first] + [fx $last] - ($count - 1) * 0.36) / 2.0}]
+            for {set i 0} {$i < $count} {incr i} { lappend xs [expr {$start + $i * 0.36}] }
+        } else {
+            set xs {}
+            for {set i $first} {$i <= $last} {incr i} { lappend xs [fx $i] }
+        }
+        rect li [expr {[lindex $xs 0] - 0.165}] [expr {$y - 0.085}] [expr {[lindex $xs end] + 0.165}] [expr {$y + 0.085}]
+        foreach x $xs {
             foreach layer {pc viali} {
-                rect $layer [expr {[fx $i] - 0.085}] [expr {$y - 0.085}] [expr {[fx $i] + 0.085}] [expr {$y + 0.085}]
+                rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
             }
         }
     }
@@ -142,15 +154,15 @@ set ytop [expr {$ym + ($rows - 1) * $row_pitch}]
 set step [expr {($row_pitch - $pad_high + $pad_low) / 2.0}]
 set y [expr {$ym + $pad_low}]
 gate_sheet [expr {[fx 1] - 0.075}] [expr {[fx 30] + 0.165}] \
-    [list [list $y 2 30] [list [expr {$y - $step}] 2 29]]
+    [list [list $y 2 30] [list [expr {$y - $step}] dense 2 30]]
 for {set k 1} {$k < $rows} {incr k} {
     set y [expr {$ym + ($k - 1) * $row_pitch + $pad_high}]
     gate_sheet [expr {[fx 1] - 0.075}] [expr {[fx 30] + 0.075}] \
-        [list [list $y 1 29] [list [expr {$y + $step}] 2 29] [list [expr {$y + 2 * $step}] 2 30]]
+        [list [list $y 1 29] [list [expr {$y + $step}] dense 1 30] [list [expr {$y + 2 * $step}] 2 30]]
 }
 set y [expr {$ytop + $pad_high}]
 gate_sheet [expr {[fx 1] - 0.165}] [expr {[fx 30] + 0.075}] \
-    [list [list $y 1 29] [list [expr {$y + $step}] 2 29]]
+    [list [list $y 1 29] [list [expr {$y + $step}] dense 1 29]]
 
 # gate bars between the rows, each pad row joined, with m2 hops over the dummies to the spines
 set spine_left [expr {[sx 0] - 1.3}]
