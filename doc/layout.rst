@@ -94,15 +94,24 @@ The LNA core
 M1 is drawn as three rows of one 32-finger kit device each, with the
 diffusion shared between fingers. The 30 inner fingers of a row belong to M1,
 and the end finger on each side has its gate and both diffusions tied to the
-source, so LVS drops it. At L = 0.15 um the generator contacts the gates
-alternately above and below the fingers and leaves them apart, so each pad
-row is joined by a metal1 bar, one bar between each pair of rows, and the
-bars are hopped over the end fingers on metal2 to a metal2 spine at each end
-of the array. Each row has a drain strap on metal2 over the upper half of its
-fingers and a source strap over the lower half, and five metal3 stripes over
-the array gather them (source, drain, source, drain, source). The source
+source, so LVS drops it. Metal1 covers only the half of each strip that
+carries its via1 column, the drains in the upper half and the sources in the
+lower one. Each row has a drain strap on metal2 over its drain half and a
+source strap over its source half, both ending 0.7 um inside the diffusion,
+and five metal3 stripes over the array gather them (source, drain, source,
+drain, source). A stripe is full width over its own net's straps and 1.4 um
+wide where it crosses the other net's straps and the gate sheets. The source
 stripes end on the source bus below the array and the drain stripes on the
 casc bus above it, so the source path to Ls is a few squares of metal3.
+
+Every finger is contacted at both ends (see Gate resistance below). The gap
+between two rows is filled by one poly sheet that joins the finger ends of
+both rows and holds three rows of contacts: one at the finger ends of each
+row, and one between them at the 0.36 um pitch of the li contacts. The gaps
+outside the first and last rows hold a sheet with two rows of contacts. A
+metal1 bar covers each sheet, and the bars are hopped over the end fingers on
+metal2 to a metal2 spine at each end of the array. The substrate ring is kept
+1.5 um outside the outer bars, because at 0.5 um it added 1.8 fF to the gate.
 
 The replica is the middle finger of a three-finger device beside the middle
 row, with a dummy finger on each side. Cp sits left of the array, its top
@@ -134,7 +143,7 @@ of the script.
      - cap_mim_m3_1 7 by 7 um
      - beside the gate spine
 
-The cell measures 49.6 by 38.0 um (1887 um2).
+The cell measures 49.6 by 39.2 um (1944 um2).
 
 The trim DAC
 ------------
@@ -146,13 +155,22 @@ The fixed slice and the on side of every bit share one row of 8 um units,
 whose drains go to lna_out. The off sides, 7.1 um units with their drains on
 vdd, form a second row centred below it. Each unit is a two-finger kit device
 with its drain in the middle and casc on both outer diffusions, with metal1
-only over the half of each diffusion that carries its via1 column. The two
-gate pads of a unit are joined by a loop of metal1 round its right side, which
-continues to the unit's own gate track, above the upper row or below the
-lower one. Over the upper row, lna_out runs on metal2 and metal3 across the
-drain half of the units, and casc on metal2 across the source half, 1 um
-apart. The casc strap continues over the gap between the rows onto the source half of the
-lower row. vdd runs over the drain half of the lower row.
+only over the half of each diffusion that carries its via1 column. Each
+finger is contacted at both ends, through pads with two rows of contacts, and
+the pads on each side of a unit are joined by a poly bar and an li bar. The
+lower pads are covered by a metal1 bar that runs on as a loop round the
+unit's right side to the upper bar and the unit's own gate track, above the
+upper row or below the lower one. The upper bar covers only the right
+finger's pads, which keeps it clear of the strip beside the left one, and the
+left finger's upper pads reach it through the poly and li bars.
+
+Over the upper row, lna_out runs on metal2 and metal3 across the drain half
+of the units, and casc on metal2 across the source half, 1 um apart. The
+lower row has a casc strap of its own over its source half, joined to the
+upper one by sixteen metal2 bridges of 0.3 um that pass between the units'
+gate pads. vdd runs over the drain half of the lower row. The lna_out and
+casc straps end 1.6 um from the centre line of their row, 0.4 um inside the
+diffusion of the upper row, to keep them away from the gate pads.
 
 Every group is placed symmetrically about the centre of its row, so that
 under a linear gradient along the row each group's centroid is the row's, and
@@ -192,7 +210,7 @@ scales every off unit alike, and 1% of it moves the law at code 0 by about
 
 The bottom plates of each group of MIMs are joined on metal3 and taken to the
 vss trunk on metal4. The inverters, gate resistors and trunks are drawn as in
-the bias cell. The cell measures 98.9 by 121.9 um (12056 um2).
+the bias cell. The cell measures 98.9 by 122.7 um (12141 um2).
 
 Wiring capacitance
 ------------------
@@ -205,12 +223,20 @@ which the schematic's devices do not model.
 =======================  ========  ==================================================
 Net                      Total     Largest parts
 =======================  ========  ==================================================
-gate (lna_core)          50.8 fF   22.5 fF to source, 15.8 fF to vss, 12.4 fF to casc
-source (lna_core)        116.1 fF  83.0 fF to casc, 22.5 fF to gate, 9.6 fF to vss
-casc (lna_core)          98.1 fF   83.0 fF to source, 12.4 fF to gate
-casc (trim_dac)          109.0 fF  38.4 fF to lna_out, 25.1 fF to gfix, 11.5 fF to vdd
-lna_out (trim_dac)       69.9 fF   38.4 fF to casc, 17.8 fF to gfix, 5.7 fF to vss
+gate (lna_core)          50.7 fF   21.1 fF to source, 17.6 fF to vss, 11.9 fF to casc
+source (lna_core)        74.4 fF   43.4 fF to casc, 21.1 fF to gate, 8.9 fF to vss
+casc (lna_core)          57.4 fF   43.4 fF to source, 11.9 fF to gate
+casc (trim_dac)          108.5 fF  37.6 fF to lna_out, 24.8 fF to gfix, 11.4 fF to vdd
+lna_out (trim_dac)       69.0 fF   37.6 fF to casc, 17.9 fF to gfix, 4.4 fF to gon3
 =======================  ========  ==================================================
+
+The gate contacts at both finger ends add poly and li over the field, which
+took the gate of lna_core from 50.8 to 57.6 fF and casc and lna_out of
+trim_dac to 110.6 and 72.1 fF when first drawn. Metal1 on half of each M1
+strip, the straps pulled back from the diffusion ends, the narrowed metal3
+stripes and the substrate ring moved out brought them back under their
+former values (50.8, 109.0 and 69.9 fF), and casc of lna_core from 98.1 to
+57.4 fF.
 
 The lna_out to casc part sets the LNA's stability near 20 GHz. casc is held
 low by the cascodes' sources, so this capacitance and the one from casc to
@@ -218,6 +244,92 @@ ground form a divider that feeds lna_out back to the cascode sources, and with
 Ld it gives lna_out a negative real part. With metal1 over the full height of
 every strip it was 82 fF and mu fell to 0.987 at ss_085C_1v62. Trimming the
 metal1 to the via halves and parting the straps brought it to 38 fF.
+
+Gate resistance
+---------------
+
+The kit's nfet_01v8 model has no gate resistance (rgatemod = 0), and the
+extraction is capacitance only, so the poly of the gates appears in no
+simulation except the nf_gate testbench. A finger contacted at one end is a
+distributed line whose noise and loss are those of a third of its poly
+resistance, and a finger contacted at both ends those of a twelfth:
+
+.. math::
+
+   R_1 = \frac{R_{sh} W}{3 L} + \frac{R_{sh} n}{L} + \frac{R_c}{c}, \qquad
+   R_2 = \frac{R_{sh} W}{12 L} + \frac{1}{2}\left(\frac{R_{sh} n}{L} + \frac{R_c}{c}\right)
+
+W and L are the finger's width and length, n = 0.11 um is the gate-wide poly
+between the diffusion and the pad, and c is the number of contacts that serve
+one finger end. R_sh and R_c are the kit's poly sheet and poly contact
+resistance (sw_rp1 and sw_rcp1), 48.2 and 145 ohm at the typical corner and
+55.6 and 229 ohm where the resistor corner is high. The li and metal1 between
+a contact and the gate bars are left out.
+
+At L = 0.15 um the generator contacts the fingers of a multi-finger device
+alternately above and below, and its pads, 0.33 um wide at the 0.48 um
+finger pitch, are too close to stand side by side. Both cells therefore add
+the missing pads and merge each row of pads into one poly bar or sheet with
+an li bar over each row of contacts, so every finger is contacted at both
+ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Contacts for each finger end
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - one end, tt and ss
+   * - M1, 90 fingers of 4 um
+     - 1.6 from a sheet between rows, 2.2 from an outer one
+     - 1.83 ohm
+     - 2.31 ohm
+     - 6.76, 8.49 ohm
+   * - fixed slice, 58 fingers of 4 um
+     - 2
+     - 2.78 ohm
+     - 3.47 ohm
+     - 10.5, 13.2 ohm
+   * - bit 3 off side, 16 fingers of 3.55 um
+     - 2
+     - 9.31 ohm
+     - 11.7 ohm
+     - 35.0, 44.3 ohm
+
+nf_gate (``benches/nf_gate.py``) takes the netlist that signoff gives it, puts
+a resistor of this value in series with the gate of every MOSFET of lna_core
+and trim_dac in its own copy, with the contacting of each cell stated in the
+bench and the sheet and contact values read from the kit's resistor parameter
+file that the corner includes. It then runs the noise figure as the nf bench
+does, S11 over every code and the 4 GHz gain at code 8. The resistor follows
+the circuit temperature but not the poly's temperature coefficient, which
+the parameter file does not give. The figures below are from
+runs/nf_gate_one_end.txt (the layouts before the pads were added) and
+runs/nf_gate.txt, on the extracted cells, worst over every code from 3 to
+5 GHz.
+
+=====================================  ============  ============  ============  ============
+Figure                                 tt_027C_1v80  ss_085C_1v62  ss_n40C_1v62  ff_n40C_1v98
+=====================================  ============  ============  ============  ============
+noise figure, one end                  6.43 dB       7.65 dB
+noise figure, both ends                5.82 dB       6.97 dB       5.43 dB       4.99 dB
+noise figure, code 0, 5 GHz            5.53 dB       6.97 dB       5.43 dB       3.95 dB
+S11                                    -10.02 dB     -10.64 dB     -10.14 dB     -9.14 dB
+gain at 4 GHz, code 8                  10.43 dB      9.36 dB       8.84 dB       12.40 dB
+=====================================  ============  ============  ============  ============
+
+Without the gate poly the extracted LNA reads 5.59 dB at tt_027C_1v80 and
+6.71 dB at ss_085C_1v62 (runs/lna_layout.txt), so the poly still costs 0.24
+and 0.26 dB. At ss_085C_1v62 the figure keeps 0.03 dB of margin to the
+specification's 7 dB, and it lies 0.47 dB over the 6.5 dB budget at code 0
+and 5 GHz, of which 0.21 dB is lost before the gate poly is counted. Of the
+resistance that remains, about 1.4 ohm of M1 and 2.1 ohm of the fixed slice
+are the distributed poly of 4 um fingers, which more contacts cannot remove.
+Narrower fingers would. With the resistance of 2 um fingers given to M1 in a
+scratch copy of the bench, the figure at ss_085C_1v62 fell by a further
+0.09 dB, but such fingers need twice the gate sheets, which on the present
+drawing would add an estimated 5 to 7 fF to the gate.
 
 The LNA on the extracted cells
 ------------------------------
@@ -238,45 +350,45 @@ steps, law deviation and range are at 4 GHz.
      - ss_085C_1v62, schematic
      - ss_085C_1v62, extracted
    * - flatness
-     - 0.945 dB
-     - 0.932 dB
-     - 0.783 dB
-     - 0.956 dB
+     - 1.031 dB
+     - 0.982 dB
+     - 0.711 dB
+     - 1.009 dB
    * - S11
-     - -10.89 dB
-     - -9.87 dB
-     - -11.45 dB
-     - -10.42 dB
+     - -10.91 dB
+     - -9.82 dB
+     - -11.46 dB
+     - -10.36 dB
    * - noise figure
      - 5.61 dB
      - 5.59 dB
      - 6.40 dB
      - 6.71 dB
    * - stability mu
-     - 1.156
-     - 1.062
-     - 1.131
-     - 1.043
+     - 1.187
+     - 1.063
+     - 1.157
+     - 1.042
    * - gain at 4 GHz, code 8
-     - 10.81 dB
-     - 10.60 dB
-     - 10.02 dB
-     - 9.53 dB
+     - 10.62 dB
+     - 10.54 dB
+     - 9.83 dB
+     - 9.46 dB
    * - smallest and largest step
-     - 0.225, 0.290 dB
-     - 0.222, 0.287 dB
-     - 0.207, 0.283 dB
-     - 0.205, 0.281 dB
+     - 0.224, 0.290 dB
+     - 0.221, 0.285 dB
+     - 0.206, 0.283 dB
+     - 0.204, 0.280 dB
    * - law deviation
-     - 0.129 dB
-     - 0.104 dB
-     - 0.054 dB
-     - 0.081 dB
+     - 0.124 dB
+     - 0.100 dB
+     - 0.056 dB
+     - 0.083 dB
    * - range about code 8
-     - -2.14, +1.63 dB
+     - -2.13, +1.63 dB
      - -2.10, +1.61 dB
-     - -2.06, +1.53 dB
-     - -2.03, +1.51 dB
+     - -2.06, +1.52 dB
+     - -2.03, +1.50 dB
    * - LNA current
      - 8.69 mA
      - 8.69 mA
@@ -298,16 +410,23 @@ steps, law deviation and range are at 4 GHz.
      - 0.675 V
      - 0.678 V
 
-At tt_027C_1v80 the operating point is the same, and the changes come from
-the wiring capacitance. The 38 fF that the gate gains to source and vss adds
-to the third resonator's capacitance, which costs 1 dB of S11. The lna_out
-capacitance costs 0.2 dB of gain, and the lna_out to casc coupling lowers mu.
-At ss_085C_1v62 the LNA current is also 3% lower on the layout (see the trap
-on the corner threshold shift below). A scratch schematic run there with M1
-written as 90 separate fingers gave the layout's 7.41 mA with 10.01 dB of gain
-and a 6.34 dB noise figure, so the current does not explain the 0.5 dB of gain
-and 0.3 dB of noise figure lost on the layout. That loss comes with the wiring
-capacitance, of which casc gains 207 fF over both cells.
+None of these benches has the gate poly (see Gate resistance). At
+tt_027C_1v80 the operating point is the same, and the changes come from the
+wiring capacitance. The gate's wiring capacitance adds to the third
+resonator's capacitance, which costs 1 dB of S11. The lna_out capacitance
+costs 0.1 dB of gain, and the lna_out to casc coupling lowers mu. At
+ss_085C_1v62 the LNA current is also 3% lower on the layout (see the trap on
+the corner threshold shift below). A scratch schematic run there with M1
+written as 90 separate fingers gave the layout's 7.41 mA, with 0.01 dB less
+gain and a 0.06 dB lower noise figure than the schematic, so the current does
+not explain the 0.4 dB of gain and 0.3 dB of noise figure lost on the layout.
+
+Redrawing the gate contacts took the casc wiring capacitance of both cells
+from 207 to 166 fF. On the same benches the layouts with one-end contacts
+(runs/lna_layout_one_end.txt) read 0.951 and 0.969 dB of flatness, -9.88 and
+-10.42 dB of S11, 5.59 and 6.71 dB of noise figure and a mu of 1.062 and
+1.041 at tt_027C_1v80 and ss_085C_1v62, so the noise figure, S11 and mu moved
+by under 0.07 dB and 0.002, and the flatness grew by 0.03 and 0.04 dB.
 
 Gilbert core
 ------------
@@ -389,9 +508,29 @@ These were met while drawing the bias, Gilbert core, LNA core and trim DAC cells
   cascode nodes of the core, keep layout names in the extracted netlist, so a
   net that a bench probes is given a unique role or a label.
 - With L = 0.15 um and more than one finger, the kit's generator contacts the
-  gates alternately above and below the fingers and does not join them. The
-  script joins them. The 0.15 um devices of the Gilbert core are
-  single fingers for the same reason.
+  gates alternately above and below the fingers and does not join them, so
+  each finger is contacted at one end only. lna_core and trim_dac add the
+  missing pads (see Gate resistance). The 0.15 um devices of the Gilbert core
+  are single fingers for the same reason.
+- Pads added beside the generator's at the 0.48 um finger pitch are 0.15 um
+  from their neighbours in poly and in li, under the 0.21 and 0.17 um
+  spacings, so a row of pads must be merged by a poly bar and an li bar. The
+  nitride poly cut merges by itself. A pad cannot be added next to a dummy
+  finger's pad, so the first and last fingers of each M1 row reach the sheet
+  beside a dummy through poly only.
+- The generator's ``viasrc`` and ``viadrn`` with ``+50`` put the metal1 and
+  contact column on the lower half of the strip and with ``-50`` on the upper
+  half. Its drain strips are those left of the even fingers, so the outer
+  strips of M1, which are sources, take the drain setting, and the script
+  paints their lower half.
+- A contact column painted over part of a generated column merges with it
+  into cuts longer than 0.17 um (ct.1_b), so added columns stop 0.2 um short
+  of the generator's.
+- A via2 painted to the edge of its metal3 lacks the 0.065 um enclosure
+  (m3.4). The metal3 over a via2 column extends 0.1 um past it.
+- A metal1 bar that ends 0.025 um short of a via landing of its own net leaves
+  a notch under the 0.14 um spacing (m1.2). The lower trim_dac row sits 0.2 um
+  higher above its gate tracks for that reason.
 - Painting via2 over an area that holds via1 replaces the via1, because Magic
   does not stack contacts painted on each other. The via2 columns of the
   lna_out strap sit between the via1 columns.
