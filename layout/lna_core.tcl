@@ -127,8 +127,9 @@ for {set k 0} {$k < $rows} {incr k} {
     rect metal1 [expr {[sx 0] - 0.115}] [expr {$y + $pad_low - 0.115}] [expr {[sx 1] + 0.115}] [expr {$y + $strip_low + 0.3}]
     rect metal1 [expr {[sx 31] - 0.115}] [expr {$y + $strip_high - 0.3}] [expr {[sx 32] + 0.115}] [expr {$y + $pad_high + 0.115}]
 
-    # sources to the lower m2 strap, drains to the upper one; the outer strips are sources on the
-    # generator's drain side, so they get the lower half of metal1 here
+    # sources to the lower m2 strap, drains to the upper one, both ending 0.7 um inside the
+    # diffusion, away from the gate sheets; the outer strips are sources on the generator's drain
+    # side, so they get the lower half of metal1 here
     foreach j [list 0 $last] {
         rect metal1 [expr {[sx $j] - 0.115}] [expr {$y - 1.915}] [expr {[sx $j] + 0.115}] [expr {$y + 0.145}]
         rect viali [expr {[sx $j] - 0.085}] [expr {$y - 1.855}] [expr {[sx $j] + 0.085}] [expr {$y - 0.3}]
@@ -195,6 +196,7 @@ set x1 [expr {[sx 0] - 0.13}]
 set x2 [expr {[sx $last] + 0.13}]
 set stripe [expr {($x2 - $x1 - 1.6) / 5.0}]
 set narrow 1.4
+# the ring stays 1.5 um off the outer gate bars; nearer, it adds to the gate's capacitance
 set ring_low [expr {$ybar_low - 1.5}]
 set ring_high [expr {$ybar_high + 1.5}]
 set ysource [expr {$ring_low - 2.5}]

@@ -177,9 +177,9 @@ proc unit {cell x y drain gate ytrack} {
         set xj [expr {$xs + $j * $pitch}]
         set on_drain [expr {$j % 2 == 1}]
         set upper [expr {$on_drain == ($drain eq "out")}]
-        set reach [expr {min($half - 0.15, $strap_outer - 0.05)}]
-        set y1 [expr {$upper ? $y + $strap_edge + 0.05 : $y - $reach}]
-        set y2 [expr {$upper ? $y + $reach : $y - $strap_edge - 0.05}]
+        set extent [expr {min($half - 0.15, $strap_outer - 0.05)}]
+        set y1 [expr {$upper ? $y + $strap_edge + 0.05 : $y - $extent}]
+        set y2 [expr {$upper ? $y + $extent : $y - $strap_edge - 0.05}]
         rect metal1 [expr {$xj - 0.13}] [expr {$y1 - 0.05}] [expr {$xj + 0.13}] [expr {$y2 + 0.05}]
         rect via1 [expr {$xj - 0.13}] $y1 [expr {$xj + 0.13}] $y2
     }
@@ -193,7 +193,7 @@ proc unit {cell x y drain gate ytrack} {
     for {set i 0} {$i < $nf} {incr i} { lappend fingers [expr {$xs + ($i + 0.5) * $pitch}] }
     set f1 [expr {[lindex $fingers 0] - 0.165}]
     set f2 [expr {[lindex $fingers end] + 0.165}]
-    set reach [expr {$nf == 1 ? $x - 0.145 : $x + 0.095}]
+    set upper_left [expr {$nf == 1 ? $x - 0.145 : $x + 0.095}]
     set outer_low [expr {$low - $pad_step}]
     set outer_high [expr {$high + $pad_step}]
     rect poly $f1 [expr {$outer_low - 0.165}] $f2 [expr {$low + 0.165}]
@@ -202,13 +202,13 @@ proc unit {cell x y drain gate ytrack} {
         rect li $f1 [expr {$ypad - 0.085}] $f2 [expr {$ypad + 0.085}]
         foreach xf $fingers {
             rect pc [expr {$xf - 0.085}] [expr {$ypad - 0.085}] [expr {$xf + 0.085}] [expr {$ypad + 0.085}]
-            if {$ypad < $y || $xf > $reach} {
+            if {$ypad < $y || $xf > $upper_left} {
                 rect viali [expr {$xf - 0.085}] [expr {$ypad - 0.085}] [expr {$xf + 0.085}] [expr {$ypad + 0.085}]
             }
         }
     }
     set xg [expr {$x + 0.845}]
-    rect metal1 $reach [expr {$high - 0.115}] [expr {$x + 0.93}] [expr {$outer_high + 0.115}]
+    rect metal1 $upper_left [expr {$high - 0.115}] [expr {$x + 0.93}] [expr {$outer_high + 0.115}]
     rect metal1 [expr {$nf == 1 ? $x - 0.145 : $x - 0.385}] [expr {$outer_low - 0.115}] [expr {$x + 0.93}] [expr {$low + 0.115}]
     rect metal1 [expr {$x + 0.76}] [expr {min($low, $ytrack)}] [expr {$x + 0.93}] [expr {max($high, $ytrack)}]
     rect metal1 [expr {$xg - 0.13}] [expr {$ytrack - 0.2}] [expr {$xg + 0.13}] [expr {$ytrack + 0.2}]
@@ -331,6 +331,8 @@ set coff_top $ytop
 set ytb [expr {$coff_top + 1.8}]
 foreach net {goff0 goff1 goff2 goff3} { set level($net) $ytb; set ytb [expr {$ytb + 0.5}] }
 set ytap_low [expr {$level(goff0) - 0.7}]
+# the off units' lower gate bars end 0.2 um clear of the goff3 via landings, where a narrower
+# gap is a metal1 notch
 set yb [expr {$level(goff3) + 0.6 + 2.415}]
 set ya [expr {$yb + 5.75}]
 set yt [expr {$ya + 3.0}]
@@ -354,8 +356,8 @@ for {set p -7} {$p <= 7} {incr p} {
 foreach p {-8 8} { unit $off_dummy [expr {$x0 + ($center + $p) * $pitch}] $yb vdd vss $ytap_low }
 
 # lna_out strap over the upper row, casc over the lower half of it and the upper half of the
-# off row, vdd over the lower half of the off row; the straps stop 0.4 um inside the diffusion
-# ends to keep them away from the gate pads
+# off row, vdd over the lower half of the off row; the lna_out and casc straps end 1.6 um from
+# their row's centre line, clear of the gate pads
 set xa1 [expr {$x0 + $pitch}]
 set xa2 [expr {$x0 + 45 * $pitch}]
 set xb1 [expr {$x0 + ($center - 7) * $pitch}]
