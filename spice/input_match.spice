@@ -4,13 +4,13 @@
 .subckt input_match rf_in gate vbias vss
 
 * series resonator, 1.89 nH and 1.14 pF
-xl1 rf_in n1 coil l=1.89n
-xc1 n1 shunt sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7 mf=1 m=1
+xl1 rf_in n1 coil l=1.025n
+xc1 n1 shunt sky130_fd_pr__cap_mim_m3_1 w=20.28 l=20.28 mf=1 m=1
 
 * shunt resonator, 0.95 nH and 1.67 pF, l2 returned to the gate bias
-xc2 shunt vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 mf=1 m=1
-xl2 shunt vbias coil l=0.95n
+xc2 shunt vss sky130_fd_pr__cap_mim_m3_1 w=20.63 l=20.63 mf=1 m=1
+xl2 shunt vbias coil l=1.289n
 
 * gate coil, the third resonator's inductance less ls
-xlg shunt gate coil l=3.00n
+xlg shunt gate coil l=2.829n
 .ends input_match

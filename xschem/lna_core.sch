@@ -31,12 +31,6 @@ C {devices/lab_pin.sym} 180 -70 0 1 {name=l3 sig_type=std_logic lab=source}
 N 140 -100 180 -100 {lab=vss}
 C {devices/lab_pin.sym} 180 -100 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {90 fingers of 4 um at 9 mA, gm near 90 mS} 220 -108 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -100 0 0 {name=Cp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-N 1020 -130 1060 -130 {lab=gate}
-C {devices/lab_pin.sym} 1060 -130 0 1 {name=l5 sig_type=std_logic lab=gate}
-N 1020 -70 1060 -70 {lab=source}
-C {devices/lab_pin.sym} 1060 -70 0 1 {name=l6 sig_type=std_logic lab=source}
-T {0.1 pF, tops the gate capacitance up to the network's C3} 1120 -108 0 0 0.25 0.25 {}
 T {bias replica} 1900 -300 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 -100 0 0 {name=Mrep
 W=4
@@ -70,9 +64,9 @@ N 2900 -100 2860 -100 {lab=vss}
 C {devices/lab_pin.sym} 2860 -100 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {5 kohm, isolates the replica from the L2 return} 3020 -108 0 0 0.25 0.25 {}
 T {load resistor} 0 200 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po.sym} 120 400 0 0 {name=RL[10:0]
+C {sky130_fd_pr/res_high_po.sym} 120 400 0 0 {name=RL[11:0]
 W=5.73
-L=1
+L=3.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -82,7 +76,7 @@ N 120 430 160 430 {lab=load}
 C {devices/lab_pin.sym} 160 430 0 1 {name=l15 sig_type=std_logic lab=load}
 N 100 400 60 400 {lab=vss}
 C {devices/lab_pin.sym} 60 400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {11 in parallel, 11.8 ohm, 0.8 mA each} 220 392 0 0 0.25 0.25 {}
+T {12 in parallel, 23.3 ohm, 0.7 mA each} 220 392 0 0 0.25 0.25 {}
 T {estimated wire loads} 1900 200 0 0 0.5 0.5 {}
 C {devices/capa.sym} 2020 400 0 0 {name=Cwg
 m=1
