@@ -222,12 +222,12 @@ metal2 to a metal2 spine at each end of the array. The substrate ring is kept
 1.5 um outside the outer bars, because at 0.5 um it added 1.8 fF to the gate.
 
 The replica is the middle finger of a three-finger device beside the middle
-row, with a dummy finger on each side. Cp sits left of the array, its top
-plate on metal4 to the gate spine and its bottom plate on metal3 into the
-source bus. The substrate ring encloses M1 and the replica. RL is two mirrored
-rows of 5.73 um units that share the load bus between them, with vdd on the
-outer heads. The RL unit count and length and the Cp side are set at the top
-of the script.
+row, with a dummy finger on each side. The gate port is a short metal4 stub
+on the gate spine. The substrate ring encloses M1 and the replica. RL is two
+mirrored rows of 5.73 um units that share the load bus between them, with vdd
+on the outer heads. The RL unit count and length are set at the top of the
+script, and so is the side of a gate-source MIM (Cp), which the present
+network does without (a side of 0 draws none).
 
 .. list-table::
    :header-rows: 1
@@ -242,16 +242,13 @@ of the script.
      - nfet 4/0.15 finger
      - beside the middle row of M1, between a dummy on vss and a dummy on ib
    * - RL
-     - res_high_po 5.73 by 1 um
-     - rows of 6 and 5, a dummy tied to vdd at each row end
+     - res_high_po 5.73 by 3.65 um
+     - two rows of 6, a dummy tied to vdd at each row end
    * - Rb
      - res_high_po 0.69 by 10 um
      - beside the replica
-   * - Cp
-     - cap_mim_m3_1 7 by 7 um
-     - beside the gate spine
 
-The cell measures 49.6 by 39.2 um (1944 um2).
+The cell measures 2207 um2 (signoff/lna_core.toml).
 
 The trim DAC
 ------------

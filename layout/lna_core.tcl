@@ -1,10 +1,10 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
 # coordinates are in um, painted on magic's 5 nm grid
 
-# load resistor bank and gate-source mim, set with the input network
-set rl_units 11
-set rl_length 1
-set cp_side 7
+# load resistor bank and gate-source mim, set with the input network; a cp_side of 0 draws no mim
+set rl_units 12
+set rl_length 3.65
+set cp_side 0
 
 snap internal
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -78,7 +78,9 @@ load lna_core
 set m1 [device nfet_01v8 w 4 l 0.15 nf 32 topc 1 botc 1 viasrc +50 viadrn -50]
 set rep [device nfet_01v8 w 4 l 0.15 nf 3 topc 1 botc 1]
 set rb [device res_high_po_0p69 w 0.69 l 10]
-set cp [device cap_mim_m3_1 w $cp_side l $cp_side]
+if {$cp_side > 0} {
+    set cp [device cap_mim_m3_1 w $cp_side l $cp_side]
+}
 
 lassign [columns $m1] cx0 pitch pad_low pad_high strip_low strip_high
 
@@ -266,25 +268,35 @@ rect via1 [expr {$xb - 0.13}] [expr {$yv - 0.8}] [expr {$xb + 0.13}] [expr {$yv 
 label_port vbias metal2 [expr {$xb - 0.3}] [expr {$yv - 0.8}] [expr {$xb + 0.3}] [expr {$yv + 0.8}]
 
 # cp beside the gate: top plate on the gate, bottom plate on the source bus
-lassign [dict get $geom($cp) bbox] qx1 qy1 qx2 qy2
-lassign [dict get $geom($cp) plate] px1 py1 px2 py2
-set xc [expr {$spine_left - 1.6 - $qx2}]
-set yc $ymid
-getcell $cp 180 child 0 0 parent [u $xc] [u $yc]
-rect metal3 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
-rect via2 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
-rect via3 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
-rect metal4 [expr {$xc - $px1 - 0.5}] [expr {$yc - 0.5}] [expr {$spine_left + 0.6}] [expr {$yc + 0.5}]
-label_port gate metal4 [expr {$xc - $px1 + 0.2}] [expr {$yc - 0.5}] $spine_left [expr {$yc + 0.5}]
-rect metal3 [expr {$xc - $qx2}] $ysource [expr {$xc - $qx1}] [expr {$yc - $qy2 + 0.5}]
-rect metal3 [expr {$xc - $qx2}] $ysource $x2 [expr {$ysource + 2.0}]
+if {$cp_side > 0} {
+    lassign [dict get $geom($cp) bbox] qx1 qy1 qx2 qy2
+    lassign [dict get $geom($cp) plate] px1 py1 px2 py2
+    set xc [expr {$spine_left - 1.6 - $qx2}]
+    set yc $ymid
+    getcell $cp 180 child 0 0 parent [u $xc] [u $yc]
+    rect metal3 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
+    rect via2 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
+    rect via3 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
+    rect metal4 [expr {$xc - $px1 - 0.5}] [expr {$yc - 0.5}] [expr {$spine_left + 0.6}] [expr {$yc + 0.5}]
+    label_port gate metal4 [expr {$xc - $px1 + 0.2}] [expr {$yc - 0.5}] $spine_left [expr {$yc + 0.5}]
+    rect metal3 [expr {$xc - $qx2}] $ysource [expr {$xc - $qx1}] [expr {$yc - $qy2 + 0.5}]
+    set xl [expr {$xc - $qx2}]
+} else {
+    set yc $ymid
+    rect metal3 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
+    rect via2 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
+    rect via3 $spine_left [expr {$yc - 0.3}] [expr {$spine_left + 0.6}] [expr {$yc + 0.3}]
+    rect metal4 [expr {$spine_left - 2.0}] [expr {$yc - 0.5}] [expr {$spine_left + 0.6}] [expr {$yc + 0.5}]
+    label_port gate metal4 [expr {$spine_left - 2.0}] [expr {$yc - 0.5}] $spine_left [expr {$yc + 0.5}]
+    set xl [expr {$spine_left - 2.0}]
+}
+rect metal3 $xl $ysource $x2 [expr {$ysource + 2.0}]
 label_port source metal3 $x1 $ysource $x2 [expr {$ysource + 2.0}]
 
 # rl bank in two mirrored rows, a dummy at each row end; the rows share the load bus
 set per_row [expr {($rl_units + 1) / 2}]
 set half [expr {$rl_length / 2.0}]
 set head [expr {$half + 1.0}]
-set xl [expr {$xc - $qx2}]
 set ya [expr {$ysource - 1.0 - $half - 2.58}]
 set yz [expr {$ya - 2 * ($half + 2.58) - 1.5}]
 foreach {y outer count} [list $ya 1 $per_row $yz -1 [expr {$rl_units - $per_row}]] {
