@@ -29,7 +29,7 @@ lo_p    input      quad gates, from lo_buffer out_p
 lo_n    input      quad gates, from lo_buffer out_n
 if_p    output     IF output
 if_n    output     IF output
-ib      input      ib_mix from the bias cell, about 100 uA, constant-gm
+ib      input      ib_mix from the bias cell, about 100 uA, blended
 ======  =========  ===================================================
 
 lo_buffer:
@@ -54,10 +54,13 @@ With a fully switched quad the gain from lna_out to the differential IF is
 RF, so the whole difference current gm_rf v_rf comes from MRFP. Z_IF is one
 load in parallel with half the 10 kohm bench resistor and 2 pF.
 
-Each RF device runs at six times ib_mix. ib_mix is a constant-gm current, so
-gm_rf R_L is a ratio of two res_high_po values to first order, and the gain
-changes over process only through how well the RF pair follows the bias core
-and through the bench's IF load, which has no resistor corner. The simulated gain sits 2.3 dB under (2/pi) gm_rf |Z_IF| at every
+Each RF device runs at six times ib_mix. ib_mix is a blend of a constant-gm
+branch, an IR-constant branch and a supply-sense sink (doc/layout.rst, the
+bias cell), chosen so that the chain's gain holds over supply and
+temperature once the trim code is set, because production trim removes the
+process spread but not that drift. The gain over process moves with how
+closely the RF pair follows that current and with the bench's IF load, which
+has no resistor corner. The simulated gain sits 2.3 dB under (2/pi) gm_rf |Z_IF| at every
 corner within 0.3 dB. The division of CC against the gate capacitance of
 MRFP and the finite slope of the LO at 3.9 GHz make up that loss, and both
 depend on ratios that do not move with the corner.
@@ -81,7 +84,10 @@ Unit L (um)  R_L       Gain at tt  IF pole   ss spread    ff spread    IF CM bel
 14.05        434 ohm   +1.84 dB    201 MHz   -0.59 dB     +0.58 dB     0.30 V
 ===========  ========  ==========  ========  ===========  ===========  ================
 
-The drawn value is 10.6 um. The spread grows with R_L because the bench's 10 kohm and 2 pF do not
+The drawn value is 14.3 um, which centres the code-8 chain gain at 4 GHz on
+12.50 dB at tt_027C_1v80 with every drawn cell extracted (chain bench) and
+leaves the IF common mode 0.385 V below vdd at the slow, hot, low-resistance
+crossing (headroom bench). The spread grows with R_L because the bench's 10 kohm and 2 pF do not
 follow the resistor corner, so |Z_IF| moves less than R_L does.
 
 Bias of the tail and the RF pair

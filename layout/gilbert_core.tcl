@@ -2,7 +2,7 @@
 # coordinates are in um, painted on magic's 5 nm grid, the cell mirrored about x = 0
 
 # if load unit length, set at integration from the lna gain
-set load_length 10.6
+set load_length 14.3
 
 snap internal
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]

@@ -13,14 +13,14 @@ C {devices/opin.sym} -1400 -760 0 0 {name=p6 lab=if_p}
 C {devices/opin.sym} -1400 -720 0 0 {name=p7 lab=if_n}
 C {devices/ipin.sym} -1400 -680 0 0 {name=p8 lab=ib}
 T {if loads} -260 -1080 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 20 -940 0 0 {name=RLP[1:0] L=10.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 20 -940 0 0 {name=RLP[1:0] L=14.3 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 20 -970 20 -990 {lab=vdd}
 C {devices/lab_pin.sym} 20 -990 0 1 {name=l1 sig_type=std_logic lab=vdd}
 N 20 -910 20 -890 {lab=if_p}
 C {devices/lab_pin.sym} 20 -890 0 1 {name=l2 sig_type=std_logic lab=if_p}
 N 0 -940 -20 -940 {lab=vss}
 C {devices/lab_pin.sym} -20 -940 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 620 -940 0 0 {name=RLN[1:0] L=10.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 620 -940 0 0 {name=RLN[1:0] L=14.3 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 620 -970 620 -990 {lab=vdd}
 C {devices/lab_pin.sym} 620 -990 0 1 {name=l4 sig_type=std_logic lab=vdd}
 N 620 -910 620 -890 {lab=if_n}
@@ -29,7 +29,7 @@ N 600 -940 580 -940 {lab=vss}
 C {devices/lab_pin.sym} 580 -940 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {two 5.73 um units a side, their length sets the gain} 60 -960 0 0 0.25 0.25 {}
 T {same as rlp} 660 -960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} -200 -940 0 0 {name=RLD[1:0] L=10.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} -200 -940 0 0 {name=RLD[1:0] L=14.3 model=res_high_po_5p73 spiceprefix=X mult=1}
 N -200 -970 -200 -990 {lab=vdd}
 C {devices/lab_pin.sym} -200 -990 0 1 {name=l7 sig_type=std_logic lab=vdd}
 N -200 -910 -200 -890 {lab=vdd}
