@@ -90,10 +90,16 @@ column gives the result where the run exists.
        scales I R drops as 1/(mu R).
      - medium
      - The LO buffer tail takes an IR-constant current from the bias cell.
-     - Later work: a transient of one LO cycle at 4.9 GHz at ss_n40C_1v62,
-       ss_085C_1v62 and the 85 C, 1.62 V, low-resistance crossing, printing
-       the least tail Vds and RF pair Vds - Vdsat, then the chain bench at
-       the crossing.
+       The RF gates are biased from the quad gate common mode, and the mixer
+       tail is 1.2 mA.
+     - The headroom bench, one cycle of a 4.9 GHz LO on the whole chain,
+       prints the least tail Vds, the least RF pair Vds - Vdsat and the IF
+       and quad gate common modes. Its rows are in signoff/plavro.toml at
+       the four corners and in signoff/crossings.toml at the crossings.
+       Result (drawn cells extracted): at the corners the tail keeps
+       0.246 V, the RF pair 0.178 V and the IF common mode sits at most
+       0.307 V below vdd. The slow, hot, low-resistance crossing is the
+       tightest, with 0.203 V, 0.132 V and 0.385 V.
    * - 6
      - A planted model fault that halves the LNA load would be refitted by the
        model and recovered by the trim.
