@@ -27,10 +27,10 @@ build/xschem/%.spice: xschem/%.sch
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-chain: setup netlists
+chain: setup netlists layouts
 	signoff sim signoff/plavro.toml chain --corner $(CORNER)
 
-timing: setup netlists
+timing: setup netlists layouts
 	bash benches/timing.sh
 
 check: test timing
@@ -44,32 +44,32 @@ check: test timing
 	@$(PYTHON) -m benches.bench_times build/signoff/plavro/spec
 
 # recorded runs, kept under runs/
-nf-breakdown: setup netlists
+nf-breakdown: setup netlists layouts
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62; do \
 		signoff sim signoff/plavro.toml nf_breakdown --corner $$corner --schematic; \
 		cat build/signoff/plavro.sim.nf_breakdown/spec/nf_breakdown/$$corner/post.log; done; } 2>&1 | tee runs/nf_breakdown.txt
 
-gain-law: setup netlists
+gain-law: setup netlists layouts
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
 		signoff sim signoff/plavro.toml gain_law --corner $$corner; \
 		cat build/signoff/plavro.sim.gain_law/spec/gain_law/$$corner/post.log; done; } 2>&1 | tee runs/gain_law.txt
 
-trim-steps: setup netlists
+trim-steps: setup netlists layouts
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
 		signoff sim signoff/plavro.toml trim --corner $$corner; \
 		cat build/signoff/plavro.sim.trim/spec/trim/$$corner/command.log; done; } 2>&1 | tee runs/trim_steps.txt
 
 # the search at the full slow and fast corners, where it must land within 1 dB
-trim-records: setup netlists
+trim-records: setup netlists layouts
 	@mkdir -p runs
 	{ for corner in ss_085C_1v62 ff_n40C_1v98; do \
 		signoff sim signoff/plavro.toml trim_landing --corner $$corner; \
 		cat build/signoff/plavro.sim.trim_landing/spec/trim_landing/$$corner/command.log; done; } 2>&1 | tee runs/trim_records.txt
 
-trim-yield-spread: setup netlists
+trim-yield-spread: setup netlists layouts
 	@mkdir -p runs
 	{ signoff sim signoff/plavro.toml trim_yield --samples 50 && \
 	  $(PYTHON) -m benches.yield_report build/signoff/plavro.sim.trim_yield/spec; } 2>&1 | tee runs/trim_yield.txt
@@ -127,7 +127,7 @@ nf-gate: setup netlists layouts
 		signoff sim benches/nf_gate.toml nf_gate --corner $$corner > /dev/null || echo "nf_gate failed at $$corner"; \
 		cat build/signoff/nf_gate.sim.nf_gate/spec/nf_gate/$$corner/command.log; done; } 2>&1 | tee $(NF_GATE_RECORD)
 
-signoff-record: setup netlists
+signoff-record: setup netlists layouts
 	@mkdir -p runs
 	signoff run signoff/plavro.toml 2>&1 | tee runs/signoff_run.txt
 	cp build/signoff/plavro/spec/table.md runs/signoff_table.md
