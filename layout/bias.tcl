@@ -1,21 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl
-# coordinates are in um, painted on magic's 5 nm grid
 
-snap internal
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-
-proc u {x} { return [expr {round($x * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-proc via {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+set top bias
+source [file join [file dirname [info script]] common.tcl]
 
 # m2 track from a trunk or from x1 to x2, dropped onto the trunk where the net has one
 proc track {net x1 x2 y} {
@@ -26,28 +12,6 @@ proc track {net x1 x2 y} {
         lappend vias($net) $y
     }
     rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
-# kit device cell, with the bounding boxes of its contacts relative to its origin
-proc device {kind args} {
-    global geom
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args guard 0]
-    if {[info exists geom($cell)]} { return $cell }
-    load $cell
-    select top cell
-    set bbox [box values]
-    set g [dict create x1 [expr {[lindex $bbox 0] / 200.0}] x2 [expr {[lindex $bbox 2] / 200.0}]]
-    foreach {key layer} {diff ndiffc diff pdiffc gate polycont head xpc strip via3 plate mimcc} {
-        box values {*}$bbox
-        select clear
-        select area $layer
-        set b [select bbox]
-        if {$b ne {0 0 1 1}} { dict set g $key [lmap v $b { expr {$v / 200.0} }] }
-    }
-    select clear
-    set geom($cell) $g
-    load bias
-    return $cell
 }
 
 # tap strip from the rail's trunk to xend, centred on y

@@ -1,24 +1,10 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gilbert_core.tcl
-# coordinates are in um, painted on magic's 5 nm grid, the cell mirrored about x = 0
 
 # if load unit length, set at integration from the lna gain
 set load_length 14.3
 
-snap internal
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-
-proc u {x} { return [expr {round($x * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-proc via {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+set top gilbert_core
+source [file join [file dirname [info script]] common.tcl]
 
 # track and trunk widths, wider where the mixer current flows
 proc width {net} {
@@ -48,37 +34,6 @@ proc track {net x1 x2 y} {
         }
     }
     rect [expr {[raised $net] ? "metal3" : "metal2"}] $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-
-# kit device cell, with the bounding boxes of its contacts relative to its origin
-proc device {kind args} {
-    global geom
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args guard 0]
-    if {[info exists geom($cell)]} { return $cell }
-    load $cell
-    select top cell
-    set bbox [box values]
-    set g [dict create x1 [expr {[lindex $bbox 0] / 200.0}] x2 [expr {[lindex $bbox 2] / 200.0}]]
-    foreach {key layer} {diff ndiffc gate polycont head xpc body xhrpoly strip via3 plate mimcc bottom metal3} {
-        box values {*}$bbox
-        select clear
-        select area $layer
-        set b [select bbox]
-        if {$b ne {0 0 1 1}} { dict set g $key [lmap v $b { expr {$v / 200.0} }] }
-    }
-    select clear
-    # diffusion contact columns, sources on the even ones
-    if {[dict exists $args nf]} {
-        set nf [dict get $args nf]
-        lassign [dict get $g diff] dx1 dy1 dx2 dy2
-        set pitch [expr {($dx2 - $dx1 - 0.17) / $nf}]
-        set columns {}
-        for {set k 0} {$k <= $nf} {incr k} { lappend columns [expr {$dx1 + 0.085 + $k * $pitch}] }
-        dict set g columns $columns
-    }
-    set geom($cell) $g
-    load gilbert_core
-    return $cell
 }
 
 proc span {units} {

@@ -1,49 +1,12 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
-# coordinates are in um, painted on magic's 5 nm grid
 
 # load resistor bank and gate-source mim, set with the input network; a cp_side of 0 draws no mim
 set rl_units 12
 set rl_length 3.65
 set cp_side 0
 
-snap internal
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-
-proc u {x} { return [expr {round($x * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name FreeSans [u 0.3] 0 0 0 c $layer
-    port make
-}
-
-# kit device cell, with the bounding boxes of its contacts relative to its origin
-proc device {kind args} {
-    global geom
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args guard 0]
-    if {[info exists geom($cell)]} { return $cell }
-    load $cell
-    select top cell
-    set bbox [box values]
-    set g [dict create bbox [lmap v $bbox { expr {$v / 200.0} }] args $args]
-    foreach {key layer} {diff ndiffc gate polycont strip via3 plate mimcc} {
-        box values {*}$bbox
-        select clear
-        select area $layer
-        set b [select bbox]
-        if {$b ne {0 0 1 1}} { dict set g $key [lmap v $b { expr {$v / 200.0} }] }
-    }
-    select clear
-    set geom($cell) $g
-    load lna_core
-    return $cell
-}
+set top lna_core
+source [file join [file dirname [info script]] common.tcl]
 
 # contact columns of a multi-finger cell: first column, pitch, gate pads below and above, strip ends
 proc columns {cell} {
