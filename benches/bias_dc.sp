@@ -92,5 +92,6 @@ let mix_dev_10_pct = 100*(mix_10/mix_07 - 1)
 let lo_dev_04_pct = 100*(lo_04/lo_07 - 1)
 let lo_dev_10_pct = 100*(lo_10/lo_07 - 1)
 print lna_dev_04_pct lna_dev_10_pct mix_dev_04_pct mix_dev_10_pct lo_dev_04_pct lo_dev_10_pct
+rusage time
 .endc
 .end

@@ -41,5 +41,6 @@ let gm_unit_r1 = gm_unit_s*r1_ohm
 let injector_na = abs(injector_a)*1e9
 let pullup_na = abs(pullup_a)*1e9
 print gm_unit_ms gm_m1_ms r1_ohm gm_unit_r1 injector_na pullup_na
+rusage time
 .endc
 .end

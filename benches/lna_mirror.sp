@@ -20,5 +20,6 @@ let mirror_ratio = m1_current_ma/0.097
 let vgs_mv = 1000*(v(gate) - v(source))
 let rl_ohm = (v(vdd) - v(load))/8.7m
 print m1_current_ma mirror_ratio vgs_mv rl_ohm
+rusage time
 .endc
 .end

@@ -144,6 +144,7 @@ foreach lo 3.9e9 4.9e9
   echo "gilbert_core_ma$tag = $&gilbert_core_ma"
   set tag = "_lo4g9"
 end
+rusage time
 .endc
 
 .end

@@ -60,5 +60,6 @@ echo "if_pole_mhz = $&if_pole_mhz"
 echo "tail_over_ib = $&tail_over_ib"
 echo "if_cm_below_vdd = $&if_cm_below_vdd"
 echo "lo_peak = $&lo_peak"
+rusage time
 .endc
 .end
