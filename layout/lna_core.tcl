@@ -2,7 +2,7 @@
 
 # load resistor bank and gate-source mim, set with the input network; a cp_side of 0 draws no mim
 set rl_units 12
-set rl_length 3.65
+set rl_length 3.21
 set cp_side 0
 
 set top lna_core

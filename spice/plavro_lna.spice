@@ -6,7 +6,7 @@ xtrim vdd vss trim0 trim1 trim2 trim3 casc lna_out trim_dac
 xls source vss coil l=0.32n
 
 * shunt-peaked load, ld in series with the rl array of lna_core
-xld load lna_out coil l=0.744n
+xld load lna_out coil l=0.731n
 
 * l2 return, 12 x 1.8 pF
 xcb[0] vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1

@@ -66,7 +66,7 @@ T {5 kohm, isolates the replica from the L2 return} 3020 -108 0 0 0.25 0.25 {}
 T {load resistor} 0 200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po.sym} 120 400 0 0 {name=RL[11:0]
 W=5.73
-L=3.65
+L=3.21
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -76,4 +76,4 @@ N 120 430 160 430 {lab=load}
 C {devices/lab_pin.sym} 160 430 0 1 {name=l15 sig_type=std_logic lab=load}
 N 100 400 60 400 {lab=vss}
 C {devices/lab_pin.sym} 60 400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {12 in parallel, 23.3 ohm, 0.7 mA each} 220 392 0 0 0.25 0.25 {}
+T {12 in parallel, 20.8 ohm, 0.7 mA each} 220 392 0 0 0.25 0.25 {}
