@@ -132,6 +132,7 @@ signoff-record: setup netlists layouts
 	signoff run signoff/plavro.toml 2>&1 | tee runs/signoff_run.txt
 	cp build/signoff/plavro/spec/table.md runs/signoff_table.md
 	cp build/signoff/plavro/spec/values.csv runs/signoff_values.csv
+	$(PYTHON) -m benches.corner_table runs/signoff_values.csv > runs/signoff_corners.txt
 
 clean:
 	rm -rf build
