@@ -124,8 +124,9 @@ nf-gate: setup netlists layouts
 	@mkdir -p runs
 	{ for corner in $(NF_GATE_CORNERS); do \
 		echo "== nf_gate $$corner, extracted lna_core and trim_dac"; \
-		signoff sim benches/nf_gate.toml nf_gate --corner $$corner > /dev/null || echo "nf_gate failed at $$corner"; \
-		cat build/signoff/nf_gate.sim.nf_gate/spec/nf_gate/$$corner/command.log; done; } 2>&1 | tee $(NF_GATE_RECORD)
+		signoff sim signoff/plavro.toml nf_gate --corner $$corner > /dev/null || echo "nf_gate failed at $$corner"; \
+		cat build/signoff/plavro.sim.nf_gate/spec/nf_gate/$$corner/command.log; done; } 2>&1 | tee $(NF_GATE_RECORD)
+	@! grep -q "failed at" $(NF_GATE_RECORD)
 
 signoff-record: setup netlists layouts
 	@mkdir -p runs

@@ -94,37 +94,47 @@ by the network.
 
 With the load below, the synthesis values give a port-referred response at
 tt_027C_1v80 and code 8 that peaks near 3.8 GHz and falls 2.6 dB by 5 GHz, so
-the network was retuned in simulation together with Ld, RL and Cp for the
-flattest gain and the least 4 GHz drift at the four corners, with S11 at most
--7.6 dB at every corner and code, the noise figure and the gain law held. The core (lna_core, trim_dac, the mixer and the bias
-cell) was characterised as a three-port at the gate, the source and lna_out by
-ac runs with a current injected at each port and by .noise runs, at the four
-corners, at tt, ss and ff with 27 C and 1.8 V and at tt with the passives high
-and low, and at three DC drops of RL. The network and load were then solved
-around that three-port, which reproduces the benches within 0.01 dB, and the
-result was checked with the benches.
+the network is retuned, together with Ld and RL, for the flattest gain over
+the four corners, with S11, the gain law and the noise figure held. The drawn
+lna_core, trim_dac, gilbert_core and bias, with the lo_buffer schematic, were
+characterised at the four corners as a five-port at the gate, source, load,
+lna_out and vbias nodes, by ac runs with a current injected at each port at
+all 16 codes, at three DC drops of RL and three widths of the steering off
+units, and by .noise runs. The network and load were solved around that
+five-port, which reproduces the lna_flatness, s11 and gain_law benches within
+0.01 dB, and the result was checked on the benches. The three recorded
+attempts, including an equal-ripple network synthesised around the drawn
+gate, are in runs/lna_flatness_attempts.txt.
 
 ==========  ===================  =====================  ========================
 Resonator   Synthesis            Used                   Realised as
 ==========  ===================  =====================  ========================
-series      3.21 nH, 0.513 pF,   1.025 nH, 0.835 pF,    coil, C1 cap_mim_m3_1
-            3.92 GHz, 79 ohm     5.44 GHz, 26 ohm       20.28 x 20.28 um
-shunt       1.15 nH, 1.43 pF,    1.289 nH, 0.864 pF,    coil returned to the
-            3.92 GHz, 35 mS      4.77 GHz, 22 mS        gate bias, C2 20.63 x
-                                                        20.63 um
-gate        3.21 nH, 0.513 pF,   Lg 2.829 nH, Ls 0.32   coils, M1
-            3.92 GHz, 79 ohm     nH, La -0.59 nH,
-                                 0.513 pF, 4.39 GHz,
-                                 64 ohm
+series      3.21 nH, 0.513 pF,   0.860 nH, 0.972 pF,    coil, C1 cap_mim_m3_1
+            3.92 GHz, 79 ohm     5.51 GHz, 22 ohm       21.88 x 21.88 um
+shunt       1.15 nH, 1.43 pF,    1.297 nH, 0.757 pF,    coil returned to the
+            3.92 GHz, 35 mS      5.08 GHz, 19 mS        gate bias, C2 19.29 x
+                                                        19.29 um
+gate        3.21 nH, 0.513 pF,   Lg 2.669 nH, Ls 0.32   coils, M1
+            3.92 GHz, 79 ohm     nH, La -0.70 nH,
+                                 0.565 pF, 4.42 GHz,
+                                 58 ohm
 ==========  ===================  =====================  ========================
 
 The frequency of each resonator is its own resonance at the typical MIM
 density, and the impedance is its slope parameter (x = w L, or b = w C for
-the shunt resonator) at 4 GHz for the used values. The retuned network keeps
-the topology and the gate as its last resonator, but every resonator now
-sits above 4 GHz and the first has a third of its synthesis slope parameter,
-so in band the series branch acts mostly as a capacitor of falling reactance.
-It is no longer equal-ripple.
+the shunt resonator) at 4 GHz for the used values. The gate column of the
+used values is the fit on the extracted cells at tt_027C_1v80, code 8
+(C3 0.565 pF, La -0.70 nH, R_T 32.8 ohm; 0.558 to 0.565 pF, -0.60 to
+-0.85 nH and 29.5 to 36.7 ohm over the four corners). The retuned network
+keeps the topology and the gate as its last resonator, but every resonator
+sits above 4 GHz and the first has under a third of its synthesis slope
+parameter, so in band the series branch acts mostly as a capacitor of
+falling reactance. It is not equal-ripple, which the specification's
+network is; this is listed in signoff/pending. The equal-ripple network
+synthesised around the drawn gate (attempt 3a) put all three resonators at
+one frequency, and its flatness reached 1.97 dB at ss_n40C_1v62 against
+0.895 dB, because the MIM corner moves C1 and C2 against a gate resonance
+that has no MIM.
 
 Cp is removed. Every Cp tried in the retune (up to 15 x 15 um) left the
 flatness and the noise figure worse, because the gate resonator then follows
@@ -133,7 +143,12 @@ the MIM corner while R_T falls.
 Drift with supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the slow process the port-referred drain current at 4 GHz follows gm by
+The shares in this section were worked out on the schematic for the previous
+network (L1 1.025 nH, C1 20.28 um, L2 1.289 nH, C2 20.63 um, Lg 2.829 nH,
+Ld 0.744 nH, RL 23.3 ohm), and were not recomputed for the present one,
+whose drift the trim bench measures (drift_after_trim, -0.07 to +0.53 dB
+extracted). On the slow process the port-referred drain current at 4 GHz
+follows gm by
 0.40 of its change in dB (0.74 with the previous network, L1 1.89 nH, C1
 1.14 pF, L2 0.95 nH, C2 1.67 pF, Lg 3.00 nH), and on the fast process by 0.53
 (0.50). The rest of the drift is the load. The body of a res_high_po has a
@@ -149,7 +164,9 @@ corners instead of 1.6 dB.
 RL is capped by the gain law, not by headroom. Its DC drop lowers the drains
 of the on units against the off units, whose drains sit at vdd. With 33.3 ohm
 (ten 5.73 x 4.6 um units) the 4 GHz law deviation at ff_n40C_1v98 reached
-0.36 dB (gain_law bench, schematic), so RL is 23.3 ohm, where it is 0.19 dB.
+0.36 dB (gain_law bench, schematic), and at 23.3 ohm it was 0.227 dB
+extracted. RL is now 20.8 ohm, where it is 0.191 dB (signoff run,
+extracted).
 
 Gate bias
 ~~~~~~~~~
@@ -163,61 +180,24 @@ through Rb (5 kohm), which with the decoupling sets a pole near 1.5 MHz.
 Retuning on the extracted netlists
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn lna_core and trim_dac add capacitance at the gate, casc and lna_out
-nodes. The gate is the sensitive one. The table gives the schematic with an
-extra 20 fF to ground at the gate or at lna_out (lna_flatness and s11
-benches, schematic), and for the gate the result of a retune of the network
-and Ld. The casc node was not tried.
-
-=================================  ============  ============  ============  ============
-Case                               tt_027C_1v80  ss_085C_1v62  ss_n40C_1v62  ff_n40C_1v98
-=================================  ============  ============  ============  ============
-as drawn: flatness, S11            0.83, -11.60  0.68, -13.64  0.83, -13.12  0.83, -7.59
-gate +20 fF: flatness, S11         0.72, -12.06  1.06, -12.73  1.24, -12.22  1.01, -7.92
-gate +20 fF, retuned               0.88, -11.33  0.74, -13.68  0.90, -13.11  0.90, -7.59
-lna_out +20 fF: flatness, S11      0.80, -11.60  0.67, -13.64  0.83, -13.14  0.84, -7.59
-=================================  ============  ============  ============  ============
-
-The extra gate capacitance raises the 4 GHz gain by 0.10 to 0.27 dB and the
-extra lna_out capacitance by 0.04 to 0.06 dB. The drift moves by under
-0.005 dB in either case. The retune for the gate took Lg to 2.705 nH, L2 to
-1.242 nH, Ld to 0.728 nH, L1 to 1.023 nH, C1 to 20.82 um and C2 to 20.83 um.
-
-The table gives what 1% more of each element moves (1% more capacitance for
-C1 and C2, about 0.5% of the side), from the same three-port at code 8.
-
-=======  =========  =============  =============  ==========  ==========  ============
-Element  4 GHz      3 GHz against  5 GHz against  S11 max,    S11 max,    worst
-         gain       4 GHz          4 GHz          tt          ff, -40 C   flatness
-=======  =========  =============  =============  ==========  ==========  ============
-Lg       +0.055 dB  -0.062 dB      -0.118 dB      +0.02 dB    +0.00 dB    +0.144 dB
-L2       -0.042 dB  0.000 dB       +0.031 dB      -0.47 dB    -0.27 dB    +0.023 dB
-C1       +0.034 dB  +0.021 dB      -0.047 dB      -0.12 dB    -0.10 dB    +0.044 dB
-C2       -0.029 dB  +0.004 dB      +0.017 dB      -0.14 dB    -0.07 dB    +0.006 dB
-L1       +0.014 dB  -0.003 dB      -0.030 dB      -0.05 dB    -0.04 dB    +0.031 dB
-Ld       +0.048 dB  -0.016 dB      +0.015 dB      0.00 dB     0.00 dB     +0.014 dB
-RL       +0.043 dB  +0.011 dB      -0.016 dB      0.00 dB     0.00 dB     +0.013 dB
-=======  =========  =============  =============  ==========  ==========  ============
-
-None of them moves the drift by more than 0.006 dB, so the drift is set by the
-kind of network and by RL, and the retune works on the shape and the match in
-this order:
+The drawn gate adds about 51 fF. Retuned on the schematic, the previous
+network met 0.83 dB flatness there but 1.52 dB at ss_n40C_1v62 extracted,
+which is why the present one was solved on the extracted five-port. To retune
+again after a layout change:
 
 1. Run lna_flatness and s11 at the four corners and gain_law at
    ff_n40C_1v98 on the extracted cells.
 2. Keep RL unless the gain law's 4 GHz deviation at ff_n40C_1v98 exceeds
    0.195 dB. Then lower it, because its DC drop is what moves the law.
 3. Set Lg for the smallest lna_flatness_db at tt_027C_1v80 and
-   ss_n40C_1v62 together. At the drawn values the worst departure at
-   tt_027C_1v80 is the 3 GHz end at code 0 and at ss_n40C_1v62 the 5 GHz end
-   at code 15. A gate capacitance added by the layout calls for less Lg, about
-   4% for 20 fF.
-4. Set L2 for S11 at ff_n40C_1v98, the cap-low corner, where S11 is worst at
-   3 GHz. Hold it at -7.6 dB or lower.
+   ss_n40C_1v62 together. A gate capacitance added by the layout calls for
+   less Lg, about 4% for 20 fF.
+4. Set L2 for S11 at ff_n40C_1v98, the cap-low corner, where S11 is worst.
+   Hold it at -7.8 dB or lower.
 5. Trim C1 against the 5 GHz end and S11 together, and then Ld for the 4 GHz
    gain at tt_027C_1v80.
-6. Repeat steps 3 and 4 once. Then run nf, stability and gain_law at the four
-   corners and lna_flatness at ss_027C_1v80 and ff_027C_1v80 for the drift.
+6. Run nf_gate, stability and the trim bench at the four corners for the
+   noise, mu and the drift after trim.
 
 Noise and the choice of Ls
 --------------------------
@@ -232,38 +212,42 @@ about 9 mA (90 fingers of 4 um, gm near 90 mS at tt_027C_1v80), against
 
 The table gives each group's share of the output noise at code 0 and 3 GHz,
 where the noise figure is highest, from the nf_breakdown bench on the
-schematic (runs/nf_breakdown.txt).
+schematic (``make nf-breakdown``, runs/nf_breakdown.txt).
 
 =================  ============  ============
 Group              tt_027C_1v80  ss_085C_1v62
 =================  ============  ============
-source             0.310         0.279
-M1                 0.063         0.086
-fixed slice        0.066         0.081
-steering pairs     0.063         0.069
-RL                 0.113         0.130
-coils              0.385         0.355
-noise figure       5.08 dB       5.55 dB
+source             0.312         0.276
+M1                 0.069         0.093
+fixed slice        0.065         0.079
+steering pairs     0.070         0.076
+RL                 0.121         0.138
+coils              0.362         0.338
+noise figure       5.06 dB       5.59 dB
 =================  ============  ============
 
-At 5 GHz the noise figure is 4.50 dB at tt_027C_1v80 and 5.51 dB at
-ss_085C_1v62. There the coils make 0.14 of the output noise, and M1 with
-the cascodes 0.35 at tt_027C_1v80 and 0.40 at ss_085C_1v62.
+At 5 GHz the noise figure is 4.38 dB at tt_027C_1v80 and 5.35 dB at
+ss_085C_1v62. There the coils make 0.14 and 0.13 of the output noise, and M1
+with the cascodes 0.35 at tt_027C_1v80 and 0.40 at ss_085C_1v62. On the
+extracted cells, with each gate's poly in series (nf_gate bench), the worst
+noise figure over the codes is 5.25 dB at tt_027C_1v80 and 5.95 dB at
+ss_085C_1v62 (signoff run of signoff/plavro.toml).
 
 Load
 ----
 
-Ld (0.744 nH, 1.9 ohm of coil loss) is in series with RL, twelve res_high_po of
-5.73 x 3.65 um in parallel (23.3 ohm at tt_027C_1v80, 26.4 ohm with the high
-resistor corner and 20.0 ohm with the low one), between vdd and lna_out. RL is
-1.25 times w Ld at 4 GHz, so the branch is more resistive than before. With
-the lna_out capacitance and parallel resistance below, the load is 29.4, 33.8
-and 39.8 ohm at 3, 4 and 5 GHz at tt_027C_1v80, a rise of 2.6 dB across the
-band against the 4.4 dB fall of 1/w. Each unit carries 0.72 mA at
+Ld (0.731 nH, 1.8 ohm of coil loss) is in series with RL, twelve res_high_po of
+5.73 x 3.21 um in parallel (20.8 ohm at the typical resistor corner: 68.05 ohm
+of heads and 56.46 ohm a micron of body a unit), between vdd and lna_out. RL
+is 1.13 times w Ld at 4 GHz. With the lna_out capacitance and parallel
+resistance below, the load is 27.3, 31.7 and 37.8 ohm at 3, 4 and 5 GHz at
+tt_027C_1v80 (a hand calculation from those figures), a rise of 2.8 dB
+across the band against the 4.4 dB fall of 1/w. Each unit carries 0.72 mA at
 tt_027C_1v80 and code 15.
 
 The capacitance of lna_out is taken from the simulated output admittance at
-4 GHz with the load branch removed, at code 8. The cascode drains are the
+4 GHz with the load branch removed, at code 8, on the schematic with the
+previous 23.3 ohm RL, whose drop was 22 mV more. The cascode drains are the
 total less the other two parts.
 
 =======================================  ============  ============  ============
@@ -308,75 +292,57 @@ Operating point
 ---------------
 
 At code 15 the whole current flows through RL. The lna_headroom bench gives,
-on the schematic (runs/lna_corners.txt):
+on the extracted cells (signoff run of signoff/plavro.toml, runs/signoff_run.txt):
 
 =====================  ============  ============  ============  ============
 Figure                 tt_027C_1v80  ss_085C_1v62  ss_n40C_1v62  ff_n40C_1v98
 =====================  ============  ============  ============  ============
-LNA current            8.66 mA       7.62 mA       5.18 mA       10.10 mA
-lna_out                1.582 V       1.399 V       1.477 V       1.764 V
-M1 drain               0.857 V       0.676 V       0.668 V       1.059 V
-M1 Vds - Vdsat         0.739 V       0.534 V       0.582 V       0.978 V
-cascode Vds - Vdsat    0.608 V       0.583 V       0.726 V       0.623 V
+LNA current            8.74 mA       7.57 mA       5.02 mA       10.54 mA
+lna_out                1.599 V       1.419 V       1.493 V       1.773 V
+M1 drain               0.859 V       0.678 V       0.670 V       1.060 V
+M1 Vds - Vdsat         0.740 V       0.536 V       0.585 V       0.977 V
+cascode Vds - Vdsat    0.623 V       0.602 V       0.740 V       0.630 V
 =====================  ============  ============  ============  ============
 
-The current is 90 times ib_lna from the constant-gm bias, which is 97 uA at
-tt_027C_1v80 and 114 uA at ff_n40C_1v98.
+The current is 90 times ib_lna from the constant-gm bias.
 
 Results
 -------
 
-Every figure is from the schematic with the extracted bias cell. The benches
-at the four corners are recorded in runs/lna_corners.txt and the 4 GHz gain
-over process in runs/lna_gain_spread.txt.
+Every figure is from the extracted lna_core, trim_dac, gilbert_core and bias
+with the lo_buffer schematic: the signoff run of signoff/plavro.toml
+(``make signoff-record``, runs/signoff_corners.txt), and for the 4 GHz gain
+at code 8 the lna_flatness bench at each corner.
 
 =====================================  ============  ============  ============  ============
 Figure                                 tt_027C_1v80  ss_085C_1v62  ss_n40C_1v62  ff_n40C_1v98
 =====================================  ============  ============  ============  ============
-S11, 3 to 5 GHz, worst code            -11.60 dB     -13.64 dB     -13.12 dB     -7.59 dB
-noise figure, 3 to 5 GHz, worst code   5.08 dB       5.55 dB       4.27 dB       4.53 dB
-stability mu, codes 0, 7, 8, 15        1.247         1.230         1.230         1.246
-gain at 4 GHz, code 8                  10.50 dB      10.49 dB      10.13 dB      10.90 dB
-flatness, 3 to 5 GHz, every code       0.83 dB       0.68 dB       0.83 dB       0.83 dB
-largest step, 3 to 5 GHz               0.290 dB      0.283 dB      0.283 dB      0.277 dB
-smallest step, 3 to 5 GHz              0.217 dB      0.203 dB      0.202 dB      0.220 dB
-law deviation, 3 to 5 GHz              0.18 dB       0.10 dB       0.11 dB       0.19 dB
-range about code 8 at 4 GHz            -2.15, +1.69  -2.07, +1.57  -2.07, +1.55  -2.09, +1.70
-drift of the 4 GHz gain from 27 C,                   -0.11 dB      -0.47 dB      +0.57 dB
-1.8 V on the same process
+S11, 3 to 5 GHz, worst code            -11.31 dB     -14.76 dB     -13.80 dB     -7.89 dB
+noise figure, 3 to 5 GHz, worst code   4.99 dB       5.67 dB       4.37 dB       4.31 dB
+the same with the gate poly            5.25 dB       5.95 dB       4.62 dB       4.51 dB
+stability mu, codes 0, 7, 8, 15        1.144         1.123         1.121         1.159
+gain at 4 GHz, code 8                  10.49 dB      10.36 dB      9.98 dB       11.03 dB
+flatness, 3 to 5 GHz, every code       0.853 dB      0.736 dB      0.895 dB      0.838 dB
+largest step, 3 to 5 GHz               0.289 dB      0.284 dB      0.282 dB      0.276 dB
+smallest step, 3 to 5 GHz              0.216 dB      0.203 dB      0.201 dB      0.216 dB
+law deviation, 3 to 5 GHz              0.175 dB      0.101 dB      0.115 dB      0.191 dB
+range about code 8 at 4 GHz            -2.15, +1.68  -2.08, +1.56  -2.06, +1.55  -2.08, +1.70
+chain drift after trim at 4 GHz        0.00 dB       -0.07 dB      +0.53 dB      +0.24 dB
 =====================================  ============  ============  ============  ============
-
-Over process at 27 C and 1.8 V the 4 GHz gain at code 8 moves by +0.23 dB
-(tt, res and cap high), -0.27 dB (tt, res and cap low), +0.10 dB (ss, res and
-cap high) and -0.16 dB (ff, res and cap low) from tt_027C_1v80. The trim_yield
-run with 50 samples gives a yield of 1.00, with a code-8 gain sigma of
-0.12 dB.
-
-With the mixer as it stands, the chain bench at code 8 gives 11.39 dB at
-tt_027C_1v80, 10.99 dB at ss with 27 C and 1.8 V, 10.73 dB at ss_085C_1v62
-and 9.77 dB at ss_n40C_1v62 (schematic). The cold slow corner is 1.62 dB under
-tt_027C_1v80. Centring tt_027C_1v80 on 12.5 dB takes 1.11 dB more mixer gain.
 
 Shortfalls
 ~~~~~~~~~~
 
-The flatness is outside 0.75 dB at tt_027C_1v80 (0.83 dB, the 3 GHz end at
-code 0), ss_n40C_1v62 (0.83 dB, the 5 GHz end at code 15) and ff_n40C_1v98
-(0.83 dB, near 4.7 GHz at code 15). The response spans 0.8 to 1.4 dB from
-3 to 5 GHz at each corner, which would fit within 0.75 dB, but its tilt moves
-with the corner. At tt_027C_1v80 and code 0 the band lies 0.38 dB below and
-0.83 dB above the 4 GHz gain, and at ss_n40C_1v62 and code 15 it lies 0.82 dB
-below and 0.53 dB above. The real part of the gate loop follows gm (30.9 ohm
-at ss_n40C_1v62 against 34.2 ohm at tt_027C_1v80 and 38.6 ohm at
-ff_n40C_1v98), and the MIM corners move the C1 and C2 resonances against the
-gate resonance, so a tilt centred for one corner is off at the others. In the
-three-port solution the
-flatness could not be brought under 0.83 dB with S11 at -7.6 dB at every
-corner, the gain law within 0.195 dB and the 4 GHz gain at 10.5 dB or more,
-whatever the drift (0.82 dB with the gain at 10.2 dB). With S11 at the
-specification's -7 dB, the law at 0.2 dB and the gain at 10.0 dB it reached
-0.78 dB. The only networks found that held 0.75 dB and 0.6 dB together had L1
-near 0.5 nH with C1 near 2.4 pF, and Ld near 0.35 nH with RL near 50 ohm. That
-leaves the first resonator with a slope parameter of 15 ohm, so the network
-is no longer a third-order band-pass in band, and an RL of that size breaks
-the gain law, which already reached 0.36 dB at 33.3 ohm.
+The flatness is outside 0.75 dB at tt_027C_1v80 (0.853 dB, the 3 GHz end at
+code 0), ss_n40C_1v62 (0.895 dB, the 5 GHz end at code 15) and ff_n40C_1v98
+(0.838 dB, near 4.8 GHz at code 15). The tilt moves with the corner: the real
+part of the gate loop follows gm (29.5 ohm at ss_n40C_1v62 against 32.8 ohm
+at tt_027C_1v80 and 36.7 ohm at ff_n40C_1v98), and the MIM corners move the
+C1 and C2 resonances against the gate resonance, so a tilt centred for one
+corner is off at the others. In the search on the extracted five-port the
+worst-corner flatness settled near 0.84 dB with S11 at -7.8 dB, the gain law
+within 0.185 dB and the 4 GHz gain from 10.0 to 10.6 dB, and an ideal
+capacitance added at lna_out did not lower it. After three recorded attempts
+(runs/lna_flatness_attempts.txt) the row stays unmet at 0.895 dB and is
+listed in signoff/pending, and so is the equal-ripple network, which gave
+1.97 dB.
