@@ -8,7 +8,8 @@ from benches.trim_yield import trimmable
 from plavro.errors import MeasurementError
 from plavro.ngspice import read_figures
 
-RAISED_DB = 1.5
+# references raised in steps past the trim's +1.5 dB, to show where the yield falls
+RAISES_DB = (1.5, 2.0, 2.5, 3.0)
 
 
 def samples(spec):
@@ -33,14 +34,15 @@ def main(spec):
         raise MeasurementError(f"the reference differs between samples: {sorted(references)}")
     reference = references.pop()
     plain = [bool(trimmable(reference, *tables(record))) for record in records]
-    raised = [bool(trimmable(reference + RAISED_DB, *tables(record))) for record in records]
     print(f"samples = {len(records)}")
     print(f"reference_gain_db = {reference:.4f}")
     print(f"code8_gain_min_db = {code8.min():.4f}")
     print(f"code8_gain_max_db = {code8.max():.4f}")
     print(f"code8_gain_sigma_db = {code8.std(ddof=1):.4f}")
     print(f"yield = {np.mean(plain):.3f}")
-    print(f"yield_reference_raised_{RAISED_DB:g}db = {np.mean(raised):.3f}")
+    for raise_db in RAISES_DB:
+        raised = [bool(trimmable(reference + raise_db, *tables(record))) for record in records]
+        print(f"yield_reference_raised_{raise_db:g}db = {np.mean(raised):.3f}")
 
 
 if __name__ == "__main__":

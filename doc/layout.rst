@@ -242,7 +242,7 @@ network does without (a side of 0 draws none).
      - nfet 4/0.15 finger
      - beside the middle row of M1, between a dummy on vss and a dummy on ib
    * - RL
-     - res_high_po 5.73 by 3.65 um
+     - res_high_po 5.73 by 3.21 um
      - two rows of 6, a dummy tied to vdd at each row end
    * - Rb
      - res_high_po 0.69 by 10 um
