@@ -84,10 +84,13 @@ Unit L (um)  R_L       Gain at tt  IF pole   ss spread    ff spread    IF CM bel
 14.05        434 ohm   +1.84 dB    201 MHz   -0.59 dB     +0.58 dB     0.30 V
 ===========  ========  ==========  ========  ===========  ===========  ================
 
-The drawn value is 14.3 um, which centres the code-8 chain gain at 4 GHz on
-12.50 dB at tt_027C_1v80 with every drawn cell extracted (chain bench) and
-leaves the IF common mode 0.385 V below vdd at the slow, hot, low-resistance
-crossing (headroom bench). The spread grows with R_L because the bench's 10 kohm and 2 pF do not
+The drawn value is 14.3 um, which centred the code-8 chain gain at 4 GHz on
+12.50 dB at tt_027C_1v80 with every drawn cell extracted and the previous LNA
+network. With the present network the chain gives 12.31 dB there (chain
+bench, extracted), well inside the trim's reach, and the load was left as it
+is because a longer one would take the IF common mode at the slow, hot,
+low-resistance crossing past 0.385 V below vdd (headroom bench), against
+0.4 V. The spread grows with R_L because the bench's 10 kohm and 2 pF do not
 follow the resistor corner, so |Z_IF| moves less than R_L does.
 
 Bias of the tail and the RF pair
@@ -136,42 +139,39 @@ vdd - 0.4 V.
 Corners
 -------
 
-All figures below come from make mixer-corners (runs/mixer_corners.txt) on
-the schematic, with the mixer bench for the gain at 4 GHz RF, the headroom
-bench for the levels and the chain bench at code 8. The headroom bench runs
-the whole receiver at code 8 with a 4.9 GHz LO and a -40 dBm tone at 5.0 GHz,
-and reads the least values over the last LO cycle of a 6 ns run.
+All figures below come from make mixer-corners (runs/mixer_corners.txt) with
+every drawn cell extracted and the lo_buffer schematic, with the mixer bench
+for the gain at 4 GHz RF, the headroom bench for the levels and the chain
+bench at code 8. The headroom bench runs the whole receiver at code 8 with a
+4.9 GHz LO and a -40 dBm tone at 5.0 GHz, and reads the least values over
+the last LO cycle of a 6 ns run.
 
 =====================  ========  ==========  =========  =========  =========  =========  ========
 Corner                 Mixer     gm_rf R_L   Tail Vds   RF pair    IF CM      Quad gate  Chain
                        gain                  min        Vds-Vdsat  below vdd  CM below   gain
 =====================  ========  ==========  =========  =========  =========  =========  ========
-tt_027C_1v80           0.88 dB   2.69        0.377 V    0.237 V    0.212 V    0.285 V    10.23 dB
-ss_027C_1v80           0.53 dB   2.64        0.359 V    0.233 V    0.202 V    0.289 V    8.20 dB
-ff_027C_1v80           1.24 dB   2.77        0.388 V    0.247 V    0.229 V    0.286 V    12.21 dB
-ss_085C_1v62           0.10 dB   2.57        0.262 V    0.167 V    0.220 V    0.280 V    7.15 dB
-ss_n40C_1v62           -0.46 dB  2.34        0.263 V    0.217 V    0.146 V    0.262 V    6.25 dB
-ff_n40C_1v98           1.23 dB   2.69        0.508 V    0.330 V    0.185 V    0.285 V    12.81 dB
-ff_085C_1v62           0.11 dB   2.50        0.294 V    0.191 V    0.222 V    0.271 V    10.23 dB
-ss_rclow_085C_1v62     -0.55 dB  2.30        0.240 V    0.142 V    0.219 V    0.282 V    9.39 dB
-ff_rchigh_n40C_1v98    0.12 dB   2.47        0.551 V    0.364 V    0.146 V    0.267 V    9.02 dB
+tt_027C_1v80           1.79 dB   3.43        0.380 V    0.262 V    0.268 V    0.279 V    12.31 dB
+ss_027C_1v80           1.43 dB   3.39        0.360 V    0.257 V    0.259 V    0.279 V    11.88 dB
+ff_027C_1v80           2.22 dB   3.52        0.392 V    0.266 V    0.288 V    0.287 V    12.72 dB
+ss_085C_1v62           1.44 dB   3.49        0.256 V    0.179 V    0.307 V    0.272 V    11.82 dB
+ss_n40C_1v62           2.42 dB   3.72        0.246 V    0.216 V    0.252 V    0.254 V    12.43 dB
+ff_n40C_1v98           1.90 dB   3.27        0.516 V    0.364 V    0.219 V    0.283 V    12.96 dB
+ff_085C_1v62           2.21 dB   3.65        0.271 V    0.184 V    0.345 V    0.285 V    12.34 dB
+ss_rclow_085C_1v62     2.08 dB   3.54        0.203 V    0.133 V    0.385 V    0.290 V    12.16 dB
+ff_rchigh_n40C_1v98    0.47 dB   2.99        0.556 V    0.395 V    0.173 V    0.267 V    11.98 dB
 =====================  ========  ==========  =========  =========  =========  =========  ========
 
-The IF pole lies between 216 and 299 MHz and the LO buffer's bandwidth on
-the quad gates between 7.0 and 10.6 GHz. The chain gain includes the
-LNA as it stands, whose gain at code 8 is about 9 dB at tt_027C_1v80.
+The IF pole lies between 170 and 236 MHz and the LO buffer's bandwidth on
+the quad gates between 6.5 and 9.8 GHz. The chain gain includes the LNA, whose
+gain at code 8 and 4 GHz is 10.49 dB at tt_027C_1v80.
 
-Over process at 27 C and 1.8 V the gain stays within -0.35 and +0.36 dB of
-tt. From 27 C and 1.8 V to the corner's own supply and temperature it drifts
-by -0.43 dB at ss_085C_1v62, -0.99 dB at ss_n40C_1v62 and -0.01 dB at
-ff_n40C_1v98, and by -1.13 dB from ff at 27 C to ff_085C_1v62. Almost all of
-that drift is in gm_rf R_L, which the bias cell should hold. The core's unit
-runs near 50 uA/um, velocity saturated, while the RF pair runs near
-13 uA/um, so the RF pair's gm does not follow the core's when mobility and
-threshold move with temperature. At ss_n40C_1v62 ib_mix falls to 65 uA
-(87 uA at ss and 27 C) and gm_rf R_L loses 1.0 dB. At 85 C and 1.62 V it
-loses 0.22 dB at ss and 0.89 dB at ff. With gm_rf R_L held, what remains of
-the drift is within 0.25 dB.
+Over process at 27 C and 1.8 V the chain gain stays within -0.43 and +0.41 dB
+of tt. From 27 C and 1.8 V to the corner's own supply and temperature it
+drifts by -0.06 dB at ss_085C_1v62, +0.55 dB at ss_n40C_1v62 and +0.23 dB at
+ff_n40C_1v98, and by -0.38 dB from ff at 27 C to ff_085C_1v62, inside the
+0.8 dB budget, because ib_mix is the blend of constant-gm, IR-constant and
+supply-sense currents described under the bias cell. The first chain, with
+ib_mix from the constant-gm core alone, drifted by up to 1.46 dB.
 
 Mismatch and layout
 -------------------
@@ -188,10 +188,11 @@ The drawn arrangement is given in the layout reference (Drawn cells, Gilbert
 core).
 
 In eight fixed-seed mismatch samples of the mixer bench at tt_027C_1v80
-(runs/mixer_corners.txt), the IF offset from the quad, loads and RF pair lies
-between -1.85 and +1.19 mV. The gain over the same samples spreads from
--2.40 to +1.86 dB, because ib_mix itself spreads from 63 to 123 uA under the
-bias core's mismatch.
+(runs/mixer_corners.txt, extracted), the IF offset from the quad, loads and RF
+pair lies between -3.70 and +4.47 mV, and the gain spreads from 1.56 to
+2.00 dB, with ib_mix from 98.2 to 103.0 uA. The first chain's schematic,
+whose ib_mix came from the constant-gm core alone, spread from 63 to
+123 uA.
 
 Extracted layout
 ----------------
@@ -280,8 +281,9 @@ Noise and linearity
 -------------------
 
 The double-sideband noise figure estimate of the chain_noise bench is
-14.73 dB at tt_027C_1v80 with the LNA as it stands, and the chain IIP3 of the iip3
-bench is -1.3 dBm (runs/mixer_corners.txt, schematic). The estimate holds the
+14.69 dB at tt_027C_1v80, and the chain IIP3 of the iip3 bench is -11.05 dBm
+(runs/mixer_corners.txt, extracted). The estimate holds the
 quad in one switched state, so noise that a switching quad would move away
-from the IF still counts. The drain noise of MRFP and MRFN makes 59% of the
-IF noise in that estimate and the thermal noise of RGP another 24%.
+from the IF still counts. In an earlier estimate on the schematic, before the
+LNA was retuned, the drain noise of MRFP and MRFN made 59% of the IF noise and
+the thermal noise of RGP another 24%; that split was not recomputed.
