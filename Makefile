@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate signoff-record clean
+.PHONY: all setup netlists test check chain timing timing-record nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate signoff-record clean
 
 all: netlists
 
@@ -32,6 +32,14 @@ chain: setup netlists layouts
 
 timing: setup netlists layouts
 	bash benches/timing.sh
+
+# the timing above and the ngspice time of each bench of the last make signoff-record
+timing-record: setup netlists layouts
+	@mkdir -p runs
+	{ bash benches/timing.sh && \
+	  echo "== ngspice analysis time of each bench in make signoff-record" && \
+	  $(PYTHON) -m benches.bench_times build/signoff/plavro/spec; } 2>&1 | tee runs/ci_times.txt
+	@! grep -q -E "Traceback|Error" runs/ci_times.txt
 
 check: test timing
 	@echo "== signoff/pending"
