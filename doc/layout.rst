@@ -409,26 +409,29 @@ bench and the sheet and contact values read from the kit's resistor parameter
 file that the corner includes. It then runs the noise figure as the nf bench
 does, S11 over every code and the 4 GHz gain at code 8. The resistor follows
 the circuit temperature but not the poly's temperature coefficient, which
-the parameter file does not give. The figures below are from
-runs/nf_gate_one_end.txt (the layouts before the pads were added) and
-runs/nf_gate.txt, on the extracted cells, worst over every code from 3 to
-5 GHz.
+the parameter file does not give. The figures below are on the extracted
+cells, worst over every code from 3 to 5 GHz. The first two rows are from
+the first input network and load, with the gate contacted at one end
+(runs/nf_gate_one_end.txt, the layouts before the pads were added) and at
+both ends. The rest are from ``make nf-gate`` (runs/nf_gate.txt) with the
+present network and load, retuned on the extracted cells.
 
 =====================================  ============  ============  ============  ============
 Figure                                 tt_027C_1v80  ss_085C_1v62  ss_n40C_1v62  ff_n40C_1v98
 =====================================  ============  ============  ============  ============
-noise figure, one end                  6.43 dB       7.65 dB
-noise figure, both ends                5.82 dB       6.97 dB       5.43 dB       4.99 dB
-noise figure, code 0, 5 GHz            5.53 dB       6.97 dB       5.43 dB       3.95 dB
-S11                                    -10.02 dB     -10.64 dB     -10.14 dB     -9.14 dB
-gain at 4 GHz, code 8                  10.43 dB      9.36 dB       8.84 dB       12.40 dB
+first network, one end                 6.43 dB       7.65 dB
+first network, both ends               5.82 dB       6.97 dB       5.43 dB       4.99 dB
+noise figure, both ends                5.25 dB       5.95 dB       4.62 dB       4.51 dB
+noise figure, code 0, 5 GHz            4.79 dB       5.95 dB       4.62 dB       3.30 dB
+S11                                    -11.05 dB     -14.48 dB     -14.57 dB     -7.79 dB
+gain at 4 GHz, code 8                  10.35 dB      10.13 dB      9.74 dB       10.96 dB
 =====================================  ============  ============  ============  ============
 
-Without the gate poly the extracted LNA reads 5.59 dB at tt_027C_1v80 and
-6.71 dB at ss_085C_1v62 (runs/lna_layout.txt), so the poly still costs 0.24
-and 0.26 dB. At ss_085C_1v62 the figure keeps 0.03 dB of margin to the
-specification's 7 dB, and it lies 0.47 dB over the 6.5 dB budget at code 0
-and 5 GHz, of which 0.21 dB is lost before the gate poly is counted. Of the
+Without the gate poly the extracted LNA reads 4.99 dB at tt_027C_1v80 and
+5.67 dB at ss_085C_1v62 (runs/lna_layout.txt), so the poly costs 0.26 and
+0.28 dB, and at ss_085C_1v62 the figure keeps 1.05 dB of margin to the
+specification's 7 dB, and 0.55 dB to the 6.5 dB budget at code 0 and
+5 GHz. With the first network it kept 0.03 dB to the 7 dB. Of the
 resistance that remains, about 1.4 ohm of M1 and 2.1 ohm of the fixed slice
 are the distributed poly of 4 um fingers, which more contacts cannot remove.
 Narrower fingers would. With the resistance of 2 um fingers given to M1 in a
@@ -455,76 +458,78 @@ steps, law deviation and range are at 4 GHz.
      - ss_085C_1v62, schematic
      - ss_085C_1v62, extracted
    * - flatness
-     - 1.031 dB
-     - 0.982 dB
-     - 0.711 dB
-     - 1.009 dB
+     - 1.649 dB
+     - 0.853 dB
+     - 1.284 dB
+     - 0.736 dB
    * - S11
-     - -10.91 dB
-     - -9.82 dB
-     - -11.46 dB
-     - -10.36 dB
+     - -10.25 dB
+     - -11.31 dB
+     - -12.98 dB
+     - -14.76 dB
    * - noise figure
-     - 5.61 dB
+     - 5.06 dB
+     - 4.99 dB
      - 5.59 dB
-     - 6.40 dB
-     - 6.71 dB
+     - 5.67 dB
    * - stability mu
-     - 1.187
-     - 1.063
-     - 1.157
-     - 1.042
+     - 1.352
+     - 1.144
+     - 1.323
+     - 1.123
    * - gain at 4 GHz, code 8
-     - 10.62 dB
-     - 10.54 dB
-     - 9.83 dB
-     - 9.46 dB
+     - 10.16 dB
+     - 10.49 dB
+     - 10.06 dB
+     - 10.36 dB
    * - smallest and largest step
-     - 0.224, 0.290 dB
-     - 0.221, 0.285 dB
-     - 0.206, 0.283 dB
-     - 0.204, 0.280 dB
+     - 0.233, 0.289 dB
+     - 0.234, 0.289 dB
+     - 0.214, 0.284 dB
+     - 0.214, 0.284 dB
    * - law deviation
-     - 0.124 dB
-     - 0.100 dB
-     - 0.056 dB
-     - 0.083 dB
+     - 0.169 dB
+     - 0.175 dB
+     - 0.062 dB
+     - 0.060 dB
    * - range about code 8
-     - -2.13, +1.63 dB
-     - -2.10, +1.61 dB
-     - -2.06, +1.52 dB
-     - -2.03, +1.50 dB
+     - -2.15, +1.67 dB
+     - -2.15, +1.68 dB
+     - -2.08, +1.57 dB
+     - -2.08, +1.56 dB
    * - LNA current
-     - 8.69 mA
-     - 8.69 mA
-     - 7.63 mA
-     - 7.40 mA
+     - 8.74 mA
+     - 8.74 mA
+     - 7.80 mA
+     - 7.57 mA
    * - lna_out at code 15
-     - 1.672 V
-     - 1.672 V
-     - 1.494 V
-     - 1.498 V
+     - 1.599 V
+     - 1.599 V
+     - 1.413 V
+     - 1.419 V
    * - M1 Vds - Vdsat
-     - 0.746 V
-     - 0.746 V
-     - 0.541 V
-     - 0.543 V
+     - 0.740 V
+     - 0.740 V
+     - 0.535 V
+     - 0.536 V
    * - cascode Vds - Vdsat
-     - 0.694 V
-     - 0.694 V
-     - 0.675 V
-     - 0.678 V
+     - 0.623 V
+     - 0.623 V
+     - 0.597 V
+     - 0.602 V
 
-None of these benches has the gate poly (see Gate resistance). At
-tt_027C_1v80 the operating point is the same, and the changes come from the
-wiring capacitance. The gate's wiring capacitance adds to the third
-resonator's capacitance, which costs 1 dB of S11. The lna_out capacitance
-costs 0.1 dB of gain, and the lna_out to casc coupling lowers mu. At
-ss_085C_1v62 the LNA current is also 3% lower on the layout (see the trap on
-the corner threshold shift below). A scratch schematic run there with M1
-written as 90 separate fingers gave the layout's 7.41 mA, with 0.01 dB less
-gain and a 0.06 dB lower noise figure than the schematic, so the current does
-not explain the 0.4 dB of gain and 0.3 dB of noise figure lost on the layout.
+None of these benches has the gate poly (see Gate resistance). The present
+network and load were retuned on the extracted cells, so the schematic is the
+one that is off tune: its flatness is 1.65 and 1.28 dB against 0.85 and
+0.74 dB extracted. At tt_027C_1v80 the operating point is the same, and the
+changes come from the wiring capacitance: the gate's adds to the third
+resonator's capacitance, the lna_out capacitance raises the gain by 0.3 dB,
+and the lna_out to casc coupling lowers mu from 1.35 to 1.14. At
+ss_085C_1v62 the LNA current is 3% lower on the layout (see the trap on the
+corner threshold shift below).
+
+The paragraph below, and the figures in it, are from the first network and
+load.
 
 Redrawing the gate contacts took the casc wiring capacitance of both cells
 from 207 to 166 fF. On the same benches the layouts with one-end contacts
