@@ -33,7 +33,8 @@ def main(spec):
     if len(references) != 1:
         raise MeasurementError(f"the reference differs between samples: {sorted(references)}")
     reference = references.pop()
-    plain = [bool(trimmable(reference, *tables(record))) for record in records]
+    per_sample = [tables(record) for record in records]
+    plain = [bool(trimmable(reference, *table)) for table in per_sample]
     print(f"samples = {len(records)}")
     print(f"reference_gain_db = {reference:.4f}")
     print(f"code8_gain_min_db = {code8.min():.4f}")
@@ -41,7 +42,7 @@ def main(spec):
     print(f"code8_gain_sigma_db = {code8.std(ddof=1):.4f}")
     print(f"yield = {np.mean(plain):.3f}")
     for raise_db in RAISES_DB:
-        raised = [bool(trimmable(reference + raise_db, *tables(record))) for record in records]
+        raised = [bool(trimmable(reference + raise_db, *table)) for table in per_sample]
         print(f"yield_reference_raised_{raise_db:g}db = {np.mean(raised):.3f}")
 
 
