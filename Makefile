@@ -6,17 +6,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+OSDI := build/model/plavro_rx.osdi
 
-.PHONY: all setup netlists test check chain timing timing-record nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate signoff-record clean
+.PHONY: all setup netlists model test check chain timing timing-record nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate signoff-record clean
 
 all: netlists
 
 # python packages that the benches and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
+
+model: $(OSDI)
+
+$(OSDI): model/plavro_rx.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -27,21 +34,21 @@ build/xschem/%.spice: xschem/%.sch
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-chain: setup netlists layouts
+chain: setup netlists layouts model
 	signoff sim signoff/plavro.toml chain --corner $(CORNER)
 
-timing: setup netlists layouts
+timing: setup netlists layouts model
 	bash benches/timing.sh
 
 # the timing above and the ngspice time of each bench of the last make signoff-record
-timing-record: setup netlists layouts
+timing-record: setup netlists layouts model
 	@mkdir -p runs
 	{ bash benches/timing.sh && \
 	  echo "== ngspice analysis time of each bench in make signoff-record" && \
 	  $(PYTHON) -m benches.bench_times build/signoff/plavro/spec; } 2>&1 | tee runs/ci_times.txt
 	@! grep -q -E "Traceback|Error" runs/ci_times.txt
 
-check: test timing
+check: test model timing
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -52,32 +59,32 @@ check: test timing
 	@$(PYTHON) -m benches.bench_times build/signoff/plavro/spec
 
 # recorded runs, kept under runs/
-nf-breakdown: setup netlists layouts
+nf-breakdown: setup netlists layouts model
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62; do \
 		signoff sim signoff/plavro.toml nf_breakdown --corner $$corner --schematic; \
 		cat build/signoff/plavro.sim.nf_breakdown/spec/nf_breakdown/$$corner/post.log; done; } 2>&1 | tee runs/nf_breakdown.txt
 
-gain-law: setup netlists layouts
+gain-law: setup netlists layouts model
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
 		signoff sim signoff/plavro.toml gain_law --corner $$corner; \
 		cat build/signoff/plavro.sim.gain_law/spec/gain_law/$$corner/post.log; done; } 2>&1 | tee runs/gain_law.txt
 
-trim-steps: setup netlists layouts
+trim-steps: setup netlists layouts model
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98; do \
 		signoff sim signoff/plavro.toml trim --corner $$corner; \
 		cat build/signoff/plavro.sim.trim/spec/trim/$$corner/command.log; done; } 2>&1 | tee runs/trim_steps.txt
 
 # the search at the full slow and fast corners, where it must land within 1 dB
-trim-records: setup netlists layouts
+trim-records: setup netlists layouts model
 	@mkdir -p runs
 	{ for corner in ss_085C_1v62 ff_n40C_1v98; do \
 		signoff sim signoff/plavro.toml trim_landing --corner $$corner; \
 		cat build/signoff/plavro.sim.trim_landing/spec/trim_landing/$$corner/command.log; done; } 2>&1 | tee runs/trim_records.txt
 
-trim-yield-spread: setup netlists layouts
+trim-yield-spread: setup netlists layouts model
 	@mkdir -p runs
 	{ signoff sim signoff/plavro.toml trim_yield --samples 50 && \
 	  $(PYTHON) -m benches.yield_report build/signoff/plavro.sim.trim_yield/spec; } 2>&1 | tee runs/trim_yield.txt
@@ -87,7 +94,7 @@ trim-yield-spread: setup netlists layouts
 MIXER_CORNERS := tt_027C_1v80 ss_027C_1v80 ff_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98 \
 	ff_085C_1v62 ss_rclow_085C_1v62 ff_rchigh_n40C_1v98
 
-mixer-corners: setup netlists layouts
+mixer-corners: setup netlists layouts model
 	@mkdir -p runs
 	{ for corner in $(MIXER_CORNERS); do \
 		for bench in mixer mixer_headroom chain; do \
@@ -106,7 +113,7 @@ mixer-corners: setup netlists layouts
 CROSSING_BENCHES := bias_dc lna_flatness s11 nf stability mixer headroom startup chain trim
 CROSSINGS := ff_085C_1v62 ss_rclow_085C_1v62 ff_rchigh_n40C_1v98
 
-crossings: setup netlists layouts
+crossings: setup netlists layouts model
 	@mkdir -p runs
 	{ for bench in $(CROSSING_BENCHES); do \
 		bash benches/figures.sh signoff/plavro.toml $$bench ss_n40C_1v62; done; \
@@ -116,7 +123,7 @@ crossings: setup netlists layouts
 # the lna benches on the schematic and on the extracted lna_core and trim_dac
 LNA_LAYOUT_BENCHES := lna_flatness s11 nf stability gain_law lna_headroom
 
-lna-layout: setup netlists layouts
+lna-layout: setup netlists layouts model
 	@mkdir -p runs
 	{ for corner in tt_027C_1v80 ss_085C_1v62; do \
 		for bench in $(LNA_LAYOUT_BENCHES); do \
@@ -128,7 +135,7 @@ lna-layout: setup netlists layouts
 NF_GATE_CORNERS ?= tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98
 NF_GATE_RECORD ?= runs/nf_gate.txt
 
-nf-gate: setup netlists layouts
+nf-gate: setup netlists layouts model
 	@mkdir -p runs
 	{ for corner in $(NF_GATE_CORNERS); do \
 		echo "== nf_gate $$corner, extracted lna_core and trim_dac"; \
@@ -136,7 +143,7 @@ nf-gate: setup netlists layouts
 		cat build/signoff/plavro.sim.nf_gate/spec/nf_gate/$$corner/command.log; done; } 2>&1 | tee $(NF_GATE_RECORD)
 	@! grep -q "failed at" $(NF_GATE_RECORD)
 
-signoff-record: setup netlists layouts
+signoff-record: setup netlists layouts model
 	@mkdir -p runs
 	signoff run signoff/plavro.toml 2>&1 | tee runs/signoff_run.txt
 	cp build/signoff/plavro/spec/table.md runs/signoff_table.md

@@ -58,11 +58,14 @@ def write_header_at(folder, temp, vdd):
     return path
 
 
-def run_deck(folder, title, lines):
-    """Run one ngspice batch session in its own folder and return that folder."""
+def run_deck(folder, title, lines, init=()):
+    """Run one ngspice batch session in its own folder and return that folder.
+
+    init holds extra .spiceinit lines, such as an osdi command.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in init))
     (folder / "deck.sp").write_text("\n".join([title] + lines) + "\n")
     with open(folder / "deck.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from benches.chain import conversion_gain
+from benches.model_fit import ModelChain, characterise, print_card
 from benches.session import corner_header, deck_body, run_deck, write_header_at
 from plavro.trim import successive_approximation
 
@@ -89,6 +90,13 @@ def main(argv=None):
     print(f"trimmed_gain_4ghz_db = {band[4e9]:.4f}")
     print(f"trimmed_gain_5ghz_db = {band[5e9]:.4f}")
     print(f"drift_4ghz_db = {band[4e9] - result.gain_db:.4f}")
+
+    # the model fitted at this corner, at the same code
+    card, fit = characterise(run / "fit_corner", "corner")
+    print_card(card, fit, "fit_")
+    model_gain = ModelChain(run / "model", card, corner_vdd).gain(result.code, 4e9)
+    print(f"model_trimmed_gain_4ghz_db = {model_gain:.4f}")
+    print(f"model_error_db = {abs(model_gain - band[4e9]):.4f}")
     return 0
 
 
