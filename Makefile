@@ -7,13 +7,13 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists test check chain timing timing-record nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate signoff-record clean
+.PHONY: all setup netlists test check chain timing timing-record nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate datasheet-records datasheet-plots signoff-record clean
 
 all: netlists
 
 # python packages that the benches and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
@@ -135,6 +135,31 @@ nf-gate: setup netlists layouts
 		signoff sim signoff/plavro.toml nf_gate --corner $$corner > /dev/null || echo "nf_gate failed at $$corner"; \
 		cat build/signoff/plavro.sim.nf_gate/spec/nf_gate/$$corner/command.log; done; } 2>&1 | tee $(NF_GATE_RECORD)
 	@! grep -q "failed at" $(NF_GATE_RECORD)
+
+# s11 and nf curves of the extracted cells at every corner, for the datasheet plots
+DATASHEET_CORNERS := tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98
+
+datasheet-records: setup netlists layouts
+	@mkdir -p runs
+	{ echo "# made by make datasheet-records from the s11 bench of signoff/plavro.toml, sp from 3 to 5 GHz at every code"; \
+	  echo "# extracted layout of lna_core, trim_dac, bias and gilbert_core, lo_buffer from its schematic"; \
+	  echo "# S11 in dB at codes 0, 8 and 15 and at the code with the highest S11 in the band"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+		signoff sim signoff/plavro.toml s11 --corner $$corner > build/datasheet_s11.log 2>&1 && \
+		$(PYTHON) -m benches.curves s11 build/signoff/plavro.sim.s11/spec/s11/$$corner $$corner || \
+		{ cat build/datasheet_s11.log; echo "s11 failed at $$corner"; }; done; } 2>&1 | tee runs/s11_curves.txt
+	{ echo "# made by make datasheet-records from the nf bench of signoff/plavro.toml, noise at lna_out from 3 to 5 GHz at every code"; \
+	  echo "# extracted layout of lna_core, trim_dac, bias and gilbert_core, lo_buffer from its schematic"; \
+	  echo "# LNA noise figure in dB at codes 0, 8 and 15, source resistor at 290 K"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+		signoff sim signoff/plavro.toml nf --corner $$corner > build/datasheet_nf.log 2>&1 && \
+		$(PYTHON) -m benches.curves nf build/signoff/plavro.sim.nf/spec/nf/$$corner $$corner || \
+		{ cat build/datasheet_nf.log; echo "nf failed at $$corner"; }; done; } 2>&1 | tee runs/nf_curves.txt
+	@! grep -q "failed at" runs/s11_curves.txt runs/nf_curves.txt
+
+# doc/plot_*.png, drawn by doc/plots.py from the records above and runs/gain_law.txt
+datasheet-plots: setup
+	$(PYTHON) doc/plots.py
 
 signoff-record: setup netlists layouts
 	@mkdir -p runs

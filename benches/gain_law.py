@@ -47,7 +47,8 @@ def main():
         gains = [table[code][frequency] for code in CODES]
         low, high, deviation, bottom, top = law_figures(gains)
         figures.append((low, high, deviation))
-        print(f"gain_law_{label}_code8_db = {gains[8]:.4f}")
+        for code, gain in zip(CODES, gains):
+            print(f"gain_law_{label}_code{code}_db = {gain:.4f}")
         print(f"gain_law_{label}_min_step_db = {low:.4f}")
         print(f"gain_law_{label}_max_step_db = {high:.4f}")
         print(f"gain_law_{label}_max_deviation_db = {deviation:.4f}")
