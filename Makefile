@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 OSDI := build/model/plavro_rx.osdi
 
-.PHONY: all setup netlists model test check chain timing timing-record nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate datasheet-records datasheet-plots signoff-record clean
+.PHONY: all setup netlists model test check chain timing timing-record nf-breakdown gain-law trim-steps trim-records trim-yield-spread mixer-corners crossings lna-layout nf-gate model-records datasheet-records datasheet-plots signoff-record clean
 
 all: netlists
 
@@ -167,6 +167,27 @@ datasheet-records: setup netlists layouts model
 # doc/plot_*.png, drawn by doc/plots.py from the records above and runs/gain_law.txt
 datasheet-plots: setup
 	$(PYTHON) doc/plots.py
+
+# the fitted model at every corner: gain at every code over 2 to 7 GHz, compression and two tones
+MODEL_CORNERS := tt_027C_1v80 ss_085C_1v62 ss_n40C_1v62 ff_n40C_1v98
+MODEL_RUNS := build/signoff/model_records.sim.model_records/spec/model_records
+
+model-records: setup netlists layouts model
+	@mkdir -p runs build
+	@rm -f build/model_linearity.txt
+	{ echo "# made by make model-records (benches/model_records.py), the verilog-a model fitted at each corner"; \
+	  echo "# on the extracted lna_core, trim_dac, bias and gilbert_core, lo_buffer from its schematic"; \
+	  echo "# conversion gain in dB at -40 dBm, 100 MHz IF, every code; trim_code is the production trim on the model"; \
+	  for corner in $(MODEL_CORNERS); do \
+		signoff sim benches/model_records.toml model_records --corner $$corner > build/model_records.log 2>&1 && \
+		cat $(MODEL_RUNS)/$$corner/model_gain.txt || \
+		{ cat build/model_records.log; echo "model_records failed at $$corner"; }; \
+		cat $(MODEL_RUNS)/$$corner/model_linearity.txt >> build/model_linearity.txt 2>/dev/null; \
+	  done; } 2>&1 | tee runs/model_gain.txt
+	{ echo "# made by make model-records (benches/model_records.py), the verilog-a model at each corner's trimmed code"; \
+	  cat build/model_linearity.txt; } > runs/model_linearity.txt
+	@rm -f build/model_linearity.txt
+	@! grep -q "failed at" runs/model_gain.txt
 
 signoff-record: setup netlists layouts model
 	@mkdir -p runs

@@ -12,12 +12,11 @@ from plavro.trim import successive_approximation
 BAND_HZ = np.linspace(3e9, 5e9, 21)
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+def fitted_and_trimmed(run, corner_temp, corner_vdd):
+    """Fit the model at the corner and at the test conditions, and trim it at the latter.
 
-    # fits at the corner and at the test conditions on the corner's process
+    Returns the card at the corner and the search result.
+    """
     corner_card, corner_fit = characterise(run / "fit_corner", "corner")
     print_card(corner_card, corner_fit, "corner_")
     if (corner_temp, corner_vdd) == (TEST_TEMP_C, TEST_VDD_V):
@@ -34,6 +33,14 @@ def main():
         print(f"model_step{number}_code = {step.code}")
         print(f"model_step{number}_gain_db = {step.gain_db:.4f}")
     print(f"model_trim_code = {result.code}")
+    return corner_card, result
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_card, result = fitted_and_trimmed(run, corner_temp, corner_vdd)
     print(f"model_landing_gain_db = {result.gain_db:.4f}")
 
     # the code held at the corner, 3 to 5 GHz

@@ -107,22 +107,35 @@ class ModelChain:
         return self.gains[key]
 
     def _run(self, code, rf_hz, source_v):
-        bits = " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(4))
         folder = self.folder / f"code{code:02d}_{rf_hz / 1e9:g}ghz_{source_v * 1e3:g}mv"
+        self._simulate(folder, "benches/model_chain.sp", {
+            ".param rf_hz=": f".param rf_hz={rf_hz:g} if_hz=100e6 {bits_of(code)}",
+            ".param supply=": f".param supply={self.supply:g} arf={source_v:g}",
+        }, f"plavro model chain, code {code}, {rf_hz / 1e9:g} GHz")
+        gain, _, _ = conversion_gain(folder / "chain", rf_hz)
+        return gain
+
+    def two_tone(self, code, source_v):
+        """Folder of a two-tone run at 4.000 and 4.025 GHz, each tone of the given emf."""
+        folder = self.folder / f"two_tone_code{code:02d}_{source_v * 1e3:g}mv"
+        self._simulate(folder, "benches/model_iip3.sp", {
+            ".param if_hz=": f".param if_hz=100e6 spacing_hz=25e6 lo_hz=3.9e9 {bits_of(code)}",
+            ".param supply=": f".param supply={self.supply:g} arf={source_v:g}",
+        }, f"plavro model two tones, code {code}")
+        return folder
+
+    def _simulate(self, folder, deck, replace, title):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "model_card.spice").write_text(self.card.line() + "\n")
-        lines = deck_body("benches/model_chain.sp", {
-            ".param rf_hz=": f".param rf_hz={rf_hz:g} if_hz=100e6 {bits}",
-            ".param supply=": f".param supply={self.supply:g} arf={source_v:g}",
-        })
-        run_deck(folder, f"plavro model chain, code {code}, {rf_hz / 1e9:g} GHz", lines,
-                 init=[f"osdi '{OSDI}'"])
+        run_deck(folder, title, deck_body(deck, replace), init=[f"osdi '{OSDI}'"])
         # ngspice only warns of a parameter the module lacks, and would run on its default
         log = (folder / "deck.log").read_text()
         if "unrecognized parameter" in log or "Model issue" in log:
             raise MeasurementError(f"{folder}: the model card does not match the compiled module, see deck.log")
-        gain, _, _ = conversion_gain(folder / "chain", rf_hz)
-        return gain
+
+
+def bits_of(code):
+    return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(4))
 
 
 # the card's parameters as printed, in the units a designer reads them in

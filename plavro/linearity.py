@@ -128,3 +128,26 @@ def dsb_noise_figure_db(
         )
     factor = (gain**2 * np.sum(lna) + mixer) / (gain**2 * np.sum(source))
     return float(10.0 * np.log10(factor))
+
+
+def compression_point(input_dbm, gain_db, drop_db=1.0):
+    """Input power in dBm where the gain has fallen drop_db below its value at the lowest power.
+
+    The powers must rise, and the point is interpolated between the two sweep
+    points either side of it.
+    """
+    power = real_array(input_dbm, "input power")
+    gain = real_array(gain_db, "gain")
+    if power.shape != gain.shape or power.ndim != 1 or power.size < 2:
+        raise MeasurementError("input power and gain must be 1-D, of equal length and at least two points")
+    if np.any(np.diff(power) <= 0):
+        raise MeasurementError("input power must rise through the sweep")
+    target = gain[0] - number(drop_db, "drop")
+    below = np.nonzero(gain <= target)[0]
+    if below.size == 0:
+        raise MeasurementError(
+            f"gain never falls {drop_db:g} dB below its small-signal {gain[0]:.2f} dB up to {power[-1]:g} dBm"
+        )
+    index = below[0]
+    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    return float(power[index - 1] + fraction * (power[index] - power[index - 1]))
