@@ -178,3 +178,19 @@ def test_bad_source_fails():
         dsb_noise_figure_db(2.0, THERMAL, THERMAL, 0.0, 1.0, 1.0, source_resistance=0.0)
     with pytest.raises(MeasurementError):
         dsb_noise_figure_db(2.0, THERMAL, THERMAL, 0.0, 1.0, 1.0, temperature=None)
+
+
+def test_compression_point_interpolates():
+    from plavro.linearity import compression_point
+    power = [-30.0, -20.0, -10.0, 0.0, 10.0]
+    assert compression_point(power, [10.0, 10.0, 9.5, 8.5, 7.0]) == pytest.approx(-5.0)
+    # a steeper fall moves the point down
+    assert compression_point(power, [10.0, 9.8, 8.0, 6.0, 4.0]) == pytest.approx(-20.0 + 10.0 * 0.8 / 1.8)
+
+
+def test_compression_point_refuses_bad_sweeps():
+    from plavro.linearity import compression_point
+    with pytest.raises(MeasurementError, match="never falls"):
+        compression_point([-30.0, -20.0], [10.0, 9.5])
+    with pytest.raises(MeasurementError, match="rise"):
+        compression_point([-20.0, -30.0, -10.0], [10.0, 10.0, 8.0])
