@@ -7,12 +7,14 @@ from typing import NamedTuple
 import numpy as np
 
 from benches.codes import CODES
+from benches.corner_table import read_values
 from benches.nf import noise_figures
 from plavro.errors import MeasurementError
 from plavro.gain import worst
 from plavro.ngspice import read_wrdata
 
 SHOWN_CODES = (0, 8, 15)
+TRIMMED_ROWS = ("trimmed_gain_3ghz", "trimmed_gain_4ghz", "trimmed_gain_5ghz")
 FREQUENCY_COLUMN = "frequency_ghz"
 BLOCK = re.compile(r"^== (\S+) (\S+)((?: \S+=\S+)*)$")
 GAIN_LAW_CORNER = re.compile(r"^gain_law (\S+): ")
@@ -177,6 +179,21 @@ def read_gain_law(path, band):
                                    f"or has codes beyond 15")
         table[corner] = np.array([by_code[code] for code in CODES])
     return table
+
+
+def read_trimmed_gains(path, rows=TRIMMED_ROWS):
+    """Trimmed transistor gain in dB at 3, 4 and 5 GHz by corner, from a signoff values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: values not found")
+    table = read_values(path)
+    missing = [row for row in rows if row not in table]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)} rows")
+    corners = set.intersection(*(set(table[row]) for row in rows))
+    if not corners:
+        raise MeasurementError(f"{path}: no corner holds every trimmed gain")
+    return {corner: np.array([table[row][corner] for row in rows]) for corner in sorted(corners)}
 
 
 def _finite(field, path, number):

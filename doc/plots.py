@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # python3 doc/plots.py puts doc/ on the path, so the project root is added for benches and plavro
 sys.path.insert(0, str(ROOT))
 
-from benches.curves import read_gain_law, read_record  # noqa: E402
+from benches.curves import read_gain_law, read_record, read_trimmed_gains  # noqa: E402
 from benches.gain_law import law_db  # noqa: E402
 from plavro.errors import MeasurementError  # noqa: E402
 
@@ -83,10 +83,33 @@ def trim_law(axes, runs):
     axes.legend(fontsize=7, loc="upper left")
 
 
+def conversion_gain(axes, runs):
+    model = corner_curves(runs / "model_gain.txt", "model_gain")
+    transistors = read_trimmed_gains(runs / "signoff_values.csv")
+    for corner in CORNERS:
+        if corner not in transistors:
+            raise MeasurementError(f"{runs / 'signoff_values.csv'}: no trimmed gains at {corner}")
+        curves = model[corner]
+        code = int(curves.fields["trim_code"])
+        axes.plot(curves.columns["frequency_ghz"], curves.columns[f"code{code:02d}_db"],
+                  color=COLOURS[corner], label=f"{corner}, model, code {code}")
+        axes.plot([3.0, 4.0, 5.0], transistors[corner], "o", color=COLOURS[corner], markersize=4)
+    axes.plot([], [], "o", color="grey", markersize=4, label="extracted transistors, trimmed")
+    limit(axes, 10.0, "10 dB")
+    limit(axes, 15.0, "15 dB")
+    axes.axvspan(3.0, 5.0, color="grey", alpha=0.08)
+    axes.set_xlabel("RF frequency (GHz), 100 MHz IF")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_title("Trimmed conversion gain, model against transistors", fontsize=9)
+    axes.set_ylim(0.0, 18.0)
+    axes.legend(fontsize=6, ncol=2, loc="lower center")
+
+
 PLOTS = {
     "plot_s11.png": s11,
     "plot_nf.png": noise_figure,
     "plot_trim_law.png": trim_law,
+    "plot_conversion_gain.png": conversion_gain,
 }
 
 

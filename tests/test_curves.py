@@ -142,3 +142,21 @@ def test_gain_law_record_with_a_lost_code_fails(cases, tmp_path):
         read_gain_law(path, "4ghz")
     with pytest.raises(MeasurementError, match="not found"):
         read_gain_law(tmp_path / "none.txt", "4ghz")
+
+
+def test_trimmed_gains_by_corner(cases):
+    from benches.curves import read_trimmed_gains
+    gains = read_trimmed_gains(cases / "values_trimmed.csv")
+    assert sorted(gains) == ["ss_085C_1v62", "tt_027C_1v80"]
+    assert list(gains["ss_085C_1v62"]) == [13.4404, 12.5066, 11.2632]
+
+
+def test_trimmed_gains_missing_row_or_file_fails(cases, tmp_path):
+    from benches.curves import read_trimmed_gains
+    text = (cases / "values_trimmed.csv").read_text()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(line for line in text.splitlines() if "5ghz" not in line) + "\n")
+    with pytest.raises(MeasurementError, match="trimmed_gain_5ghz"):
+        read_trimmed_gains(path)
+    with pytest.raises(MeasurementError, match="not found"):
+        read_trimmed_gains(tmp_path / "none.csv")

@@ -28,6 +28,12 @@ def write_records(runs, corners, cases):
     (runs / "s11_curves.txt").write_text("\n".join(s11) + "\n")
     (runs / "nf_curves.txt").write_text("\n".join(nf) + "\n")
     shutil.copy(cases / "gain_law_codes.txt", runs / "gain_law.txt")
+    codes = {f"code{code:02d}_db": np.array([12.0, 12.5, 12.2]) + 0.3 * (code - 8) for code in range(16)}
+    model = [format_block("model_gain", corner, {"trim_code": 8}, FREQUENCY, codes) for corner in corners]
+    (runs / "model_gain.txt").write_text("\n".join(model) + "\n")
+    rows = ["row,where,value,unit,netlist"] + [
+        f"trimmed_gain_{band}ghz,{corner},12.{band},dB,schematic" for band in (3, 4, 5) for corner in corners]
+    (runs / "signoff_values.csv").write_text("\n".join(rows) + "\n")
 
 
 def test_plots_of_complete_records(plots, cases, tmp_path):
@@ -50,3 +56,12 @@ def test_a_summary_gain_law_record_fails(plots, cases, tmp_path, capsys):
     assert plots.main(tmp_path, tmp_path) == 1
     assert "lacks codes" in capsys.readouterr().err
     assert not (tmp_path / "plot_trim_law.png").exists()
+
+
+def test_a_model_record_without_a_corner_fails(plots, cases, tmp_path, capsys):
+    write_records(tmp_path, plots.CORNERS, cases)
+    text = (tmp_path / "model_gain.txt").read_text()
+    (tmp_path / "model_gain.txt").write_text(text.split("== model_gain ff_n40C_1v98")[0])
+    assert plots.main(tmp_path, tmp_path) == 1
+    assert "no model_gain block for ff_n40C_1v98" in capsys.readouterr().err
+    assert not (tmp_path / "plot_conversion_gain.png").exists()
