@@ -4,9 +4,9 @@
 | trimmed conversion gain at 3 GHz, 100 MHz IF | at least 10, at most 15 | 13.691 | dB | tt_027C_1v80 | 13.44 | 13.691 | met on the schematic |
 | trimmed conversion gain at 4 GHz, 100 MHz IF | at least 10, at most 15 | 13.109 | dB | ss_n40C_1v62 | 12.507 | 13.109 | met on the schematic |
 | trimmed conversion gain at 5 GHz, 100 MHz IF | at least 10, at most 15 | 11.263 | dB | ss_085C_1v62 | 11.263 | 13.108 | met on the schematic |
-| trimmed conversion gain of the model from 3 to 5 GHz in 100 MHz steps | at least 10, at most 15 |  | dB |  |  |  | not measured |
-| gain at 4 GHz where the trim procedure lands when it runs on the model | at least 11.5, at most 13.5 |  | dB |  |  |  | not measured |
-| model against transistors, trimmed conversion gain at 4 GHz, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
+| trimmed conversion gain of the model from 3 to 5 GHz in 100 MHz steps | at least 10, at most 15 | 13.495 | dB | ff_n40C_1v98 | 11.797 | 13.495 | met on the schematic |
+| gain at 4 GHz where the trim procedure lands when it runs on the model | at least 11.5, at most 13.5 | 12.561 | dB | ss_085C_1v62 | 12.482 | 12.561 | met on the schematic |
+| model against transistors, trimmed conversion gain at 4 GHz, magnitude of the difference | at most 1 | 0.0262 | dB | ss_n40C_1v62 | 0.002 | 0.0262 | met on the schematic |
 | LNA noise figure from 3 to 5 GHz by .noise, worst over every trim code, source at 290 K | at most 7 | 5.666 | dB | ss_085C_1v62 | 4.308 | 5.666 | met on the schematic |
 | share of process and mismatch samples at 1.62 V and 85 C for which some trim code brings the LNA gain at 4 GHz within 1 dB of its typical value at code 8, with S11 at most -7 dB | at least 0.96 | 1 |  | tt_027C_1v80 temp=85 vdd=1.62, mean of 50 samples | 1 | 1 | met on the schematic |
 | bias start-up after a 10 us supply ramp, from the end of the ramp | at most 2 | 0 | us | tt_027C_1v80 | 0 | 0 | met on the schematic |
