@@ -32,11 +32,13 @@ constant-gm, IR-constant and supply-sense currents.
 
 Every figure below comes from `make signoff-record` (`signoff run
 signoff/plavro.toml`, copied to runs/signoff_table.md, with each corner's
-value in runs/signoff_corners.txt). lna_core, trim_dac, gilbert_core and bias
-are drawn, and every row is judged on their extracted netlists (capacitance
-extraction), with the lo_buffer schematic, which is not drawn yet. The
-Verilog-A model does not exist yet, so no figure is from the model. Worst is
-the worst over the four corners unless the row names one corner.
+value in runs/signoff_corners.txt and every value in runs/signoff_values.csv).
+lna_core, trim_dac, gilbert_core and bias are drawn, and every transistor row
+is judged on their extracted netlists (capacitance extraction), with the
+lo_buffer schematic, which is not drawn yet. The three model rows are judged
+on the Verilog-A model, whose parameters are fitted at each corner from block
+simulations. Worst is the worst over the four corners unless the row names one
+corner.
 
 | Row | Limit | tt_027C_1v80 | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +54,9 @@ the worst over the four corners unless the row names one corner.
 | conversion gain at 4 GHz, code 8 | 10 to 15 dB | 12.31 dB | | | extracted | met |
 | conversion gain at 4 GHz, code 8, every corner | 6 to 20 dB | 12.31 dB | 11.82 to 12.96 dB | all | extracted | met |
 | LNA stability mu, 0.1 to 20 GHz | at least 1 | 1.144 | 1.121 | ss_n40C_1v62 | extracted | met |
-| model band, model trim landing, model agreement | | | | | model | not built |
+| model trimmed gain, 3 to 5 GHz in 100 MHz steps | 10 to 15 dB | 12.16 to 13.33 dB | 11.80 to 13.49 dB | ss_085C_1v62, ff_n40C_1v98 | model | met |
+| trim procedure on the model, landing at 4 GHz | within 1 dB of 12.5 dB | 12.56 dB | 12.56 dB | ss_085C_1v62, ss_n40C_1v62 | model | met |
+| model against extracted transistors, trimmed gain at 4 GHz | within 1 dB | 0.002 dB | 0.026 dB | ss_n40C_1v62 | model | met |
 | chain IIP3 (stretch) | at least -15 dBm | -11.05 dBm | | | extracted | met |
 | DSB chain noise figure (stretch) | at most 12 dB | 14.69 dB (estimate) | | | estimate from .noise | missed |
 
@@ -84,9 +88,9 @@ counts the mixer's bias noise at the IF that a switching quad would move
 away. The open items, with their reasons, are listed in signoff/pending: the
 LNA flatness (0.895 dB after three recorded attempts), the input network,
 which is a retuned band-pass and not the specification's equal-ripple
-Chebyshev, the model rows and the model itself with its planted fault, and
-the pulse shaper. The trim search on transistors at the full ss_085C_1v62 and
-ff_n40C_1v98 corners lands at 12.51 and 12.46 dB (runs/trim_records.txt).
+Chebyshev, and the pulse shaper. The trim search on transistors at the full
+ss_085C_1v62 and ff_n40C_1v98 corners lands at 12.51 and 12.46 dB
+(runs/trim_records.txt).
 
 ## Use
 
